@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked
+failing cases through it by hand. Each finding below was fixed in the plan
+and is now covered by a row, a testbench or a recorded run. The second table
+holds the cases of a later reading of the plan. Rows are the rows of
+``signoff/hosic.toml``, and recorded runs are in ``doc/runs``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A non-inverting half makes every loop around it positive, so reset
+       latches the half at a rail and every code reads 1024.
+     - high
+     - Stage 1 is a tail-less telescopic cascode with the input on the diode
+       side of the PMOS mirror. The PMOS second stage inverts, so the
+       differential and common-mode loops of each half are negative.
+     - ``doc/runs/amp_op.txt`` (gate tied to output at every corner), the
+       low-frequency loop phase printed by ``stability``, rows
+       ``pm_reset``, ``pm_differential``, ``pm_common_mode``.
+   * - 2
+     - Standard-device transmission gates do not conduct near 0.9 V at
+       ss_cold, so no width meets Ron·C1 of 3 ns.
+     - high
+     - lvt transmission gates (L 0.35 µm) for every level above 0.6 V. The
+       summing nodes rest at VSUM = 0.5 V and use lvt NMOS alone.
+     - ``doc/runs/switch_ron.txt`` (0.4 to 1.4 V at ss_cold and tt), row
+       ``code_at_corners`` at ss_cold.
+   * - 3
+     - Cyclic mode multiplied the output common mode by 1.71 a step, so the
+       end-of-conversion error reached about 100 mV at ff_hot.
+     - high
+     - The C1 top plates of both halves are tied while they sample. Common
+       mode is rejected at the input and decays by 0.86 a cyclic step.
+     - Row ``cm_error`` at every corner. The run with the input common mode
+       10 mV off VCM is still to come.
+   * - 4
+     - Three conversions in one deck overran the run limit and CI took about
+       40 minutes.
+     - high
+     - The three typical conversions run side by side in the ``linearity``
+       command, and the offset testbench is reset plus four cycles. Each
+       testbench's time limit follows the ten-cycle pilot.
+     - ``doc/runs/pilot.txt``, CI wall time in the README.
+   * - 5
+     - Which strobes feed the incremental sum and which feed c0 was
+       ambiguous, so a reading that counts c0 twice gave 1928 and 120.
+     - medium
+     - A strobe-to-digit table: reset leaves digit 0, no strobe fires in
+       reset, and the strobe after cycle 134 is dropped.
+     - ``tests/reconstruct.test`` with ideal records at -0.7, 0, +0.7 and
+       +0.8 V (128, 1024, 1920, 2047).
+   * - 6
+     - A comparator-offset row that allowed 1 LSB would pass a broken c4
+       weight.
+     - medium
+     - The row counts changed codes on a ramp through the centre of every
+       code, with each comparator 100 mV off, and allows none.
+     - Row ``comparator_offset_tolerance`` and its planted fault, both still
+       to come with the model.
+   * - 7
+     - Nothing forced the drawn core through DRC, LVS and extraction.
+     - medium
+     - The layout adds ``signoff/hosic_integrator.toml`` of kind analog and
+       the core's layout key.
+     - Still to come with the layout. Until then rows 2 to 5 are schematic
+       figures, and ``signoff/pending`` names the missing layout.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - Case
+     - State
+     - Fix and cover
+   * - 1
+     - The noise sampled on C_H when the gate short opens stays for the whole
+       conversion, so it is not divided by the square root of 128.
+     - fixed in the estimate, open for the model
+     - ``benches/noise.sp`` adds the reset sample undivided and the
+       sampling and transfer noise averaged over 128 cycles. The model's rule
+       stands on ``signoff/pending``.
+   * - 2
+     - C3 could carry the previous conversion's residue if mode were low in
+       reset, and no testbench ran two conversions.
+     - fixed
+     - C3's reset switches are driven by PHIR alone, so every reset clears
+       it whatever the mode. ``cm_drift`` converts -0.7 V right after a
+       full-scale conversion and row ``lag_code`` holds that code to 4 LSB.
+       The testbench sources hold MODE high from cycle 0 to 129.
+   * - 3
+     - With only PHIR, the gate short and the summing-node release race, and
+       the stored offset is lost.
+     - fixed
+     - Port PHIRE drives the gate short and falls one slot (25 ns) before
+       PHIR, in the converter sources and in the offset testbench. The
+       sequencer's rule stands on ``signoff/pending``.
+   * - 4
+     - Clearing both latches gives digit -1, not 0, in cycle 2.
+     - fixed
+     - Reset clears the CMPHI latch and sets the CMPLO latch, so the pair 0,
+       1 (digit 0) is applied in cycle 2. The reconstruction counts it as d1.
