@@ -42,12 +42,15 @@ foreach {name vin} $inputs {
 set running {}
 foreach {name vin} $inputs {
     puts "starting the $vin V conversion"
-    set pid [exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo "ngspice exit $?" >> "$2"} \
-        sh [file join $folder conversion_$name.sp] [file join $folder conversion_$name.log] &]
-    dict set running $name $pid
+    set deck [file join $folder conversion_$name.sp]
+    set log [file join $folder conversion_$name.log]
+    lappend running [open [list |sh -c {ngspice -b "$1" > "$2" 2>&1; echo "ngspice exit $?" >> "$2"} sh $deck $log] r]
 }
-dict for {name pid} $running {
-    exec tail --pid=$pid -f /dev/null
+
+# Wait for each one to end
+foreach channel $running {
+    read $channel
+    close $channel
 }
 
 # Reconstruct the codes and judge each log

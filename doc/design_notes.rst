@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each failure met while the first converter was built, with its cause and the
+fix taken. Figures are from schematic runs.
+
+Amplifier and bias
+------------------
+
+lvt second stage starves the mirror at ff_hot
+   With an lvt PMOS common-source stage, its Vsg at ff_hot was only 0.31 to
+   0.41 V, which left no headroom for the cascoded PMOS mirror, and the gain
+   fell to about 60 dB. The second stage is now a standard-Vt pfet_01v8,
+   whose 0.87 to 1.15 V of Vsg is the mirror's headroom.
+
+Standard PMOS mirror too low at ss_cold
+   With pfet_01v8 in the mirror (|Vth| 1.0 to 1.12 V) the mirror gate and
+   the first-stage node sat near 0.43 V at ss_cold, and the NMOS cascodes
+   were 0.13 V from triode. The mirror and its cascodes are lvt, and the
+   reference-side NMOS cascode is standard-Vt to lower its source.
+
+PMOS cascode bias did not track
+   A plain PMOS diode for VBPC put the mirror devices into triode at some
+   corners. VBPC now comes from a replica of the mirror device with an IR drop
+   in series, so the mirror's Vsd follows the replica at every corner.
+
+NMOS cascode bias too low
+   At 0.75 V on VBNC the input and reference devices ran in triode. A long,
+   weak lvt diode now sets VBNC 0.35 to 0.53 V above the cascode's Vgs.
+
+Reset loop margin of 43 degrees
+   An input device of 1/0.5 um gave 110 uS and a reset-loop margin of 43
+   degrees at tt. It is now 0.8/1 um with a 13.9 kOhm nulling resistor, which
+   gives 72 degrees. The gate therefore rests near 0.9 V in reset.
+
+Mirror pole from an oversized cascode
+   A 32/1 um PMOS cascode put a pole near 125 MHz and cut the ff_hot reset
+   margin to 47 degrees. It is 24/0.75 um now.
+
+IBIAS and VBN on one net
+   A stacked lvt diode that gave IBIAS its own net raised IBIAS to 1.53 V at
+   ss_cold by body effect. A 6 kOhm res_high_po now separates the two nets.
+
+Switches and ladder
+-------------------
+
+Switch on-resistance near its limit
+   With equal 2 um devices the worst on-resistance was 9.7 kOhm at 0.9 V and
+   ss_cold, within 3 percent of the budget, because the lvt PMOS is the
+   weaker side at mid-supply. The PMOS is 3 um now (7.25 kOhm).
+
+Ladder decoupling far too large
+   Sizing the tap capacitors for a 1 mV kick gave 23.6 pF a tap, which no
+   kick needs, since the thresholds have 100 mV of redundancy. Each tap has
+   1 pF, so a 20 fC kick moves it about 20 mV and settles in 19 ns.
+
+res_high_po pin order
+   xschem writes res_high_po as M, P, B, so the head resistance of the model
+   lands on the lower pin. Every ladder unit is placed the same way, so the
+   ratio holds.
+
+Testbenches
+-----------
+
+Loop phase of -180 degrees below 1 kHz
+   The first stability testbench held each gate at its output through 1 GH
+   taken from the amplifier side of the loop break. That path closed a second
+   loop around the amplifier, which the injection did not break, and at
+   100 Hz it turned the measured loop positive. The DC path now starts on the
+   load side of the break, through 1 TH, and the loop phase at 100 Hz is
+   within 1 degree of zero.
+
+Vectors lost between analyses
+   A value kept with let in the plot of one analysis is not seen in the next
+   one, so the stability and noise testbenches read the corner's supply into
+   control variables before they change phase.
+
+Noise runs need an AC source
+   .noise stops when its input source has no AC value. The noise testbench
+   names a source of its own, since only output noise is read.
