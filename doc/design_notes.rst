@@ -41,6 +41,36 @@ IBIAS and VBN on one net
    A stacked lvt diode that gave IBIAS its own net raised IBIAS to 1.53 V at
    ss_cold by body effect. A 6 kOhm res_high_po now separates the two nets.
 
+Comparator
+----------
+
+Ladder taps collapsed at the strobe
+   With nothing but the ladder's 20 kOhm on each tap, the channel charge of
+   the threshold devices pulled a tap down by 0.5 V, and HI decided on the
+   sign of VOUTP minus VOUTN alone. Each comparator now holds 0.5 pF on
+   THP and THN, and CLK-side dummies take back the channel charge.
+
+Threshold 22 percent high from input kickback
+   The integrator outputs dipped more than the decoupled taps, so the input
+   pair lost gain and HI tripped at 244 mV at tt. lvt dummies, gate on the
+   input and source and drain on CLK, at two thirds of the input area, cancel
+   most of that charge. Full input area over-cancelled.
+
+Threshold followed the common mode
+   With one shared tail, the pair at the higher common mode took the tail
+   current, and a 100 mV common-mode shift moved the trip by more than
+   100 mV. Each input device now has a 10 kOhm res_high_po under it, with one
+   strong tail switch. A 100 mV shift still moves the thresholds by +42 and
+   -22 mV at ss_cold, inside the 100 mV redundancy with the 25 mV 3-sigma
+   offset.
+
+Trip point found on the first strobe
+   Bisecting the trip point on the first strobe after the operating point
+   gave a threshold about 2 mV off the clocked value, because the source
+   nodes settle in the operating point to levels that 375 ns of reset never
+   reaches. The trip point is found on the second strobe after a known
+   decision.
+
 Switches and ladder
 -------------------
 

@@ -1,0 +1,91 @@
+# HOSIC
+
+HOSIC is an 11-bit hybrid incremental sigma-delta/cyclic converter on SKY130,
+one per channel of an X-ray line-scan readout chip. It converts a ±0.8 V
+differential input in 135 cycles of a 2.5 MHz clock (54 µs), over 1.62 to
+1.98 V and −40 to 85 °C. One switched-capacitor integrator, two StrongARM
+comparators and a 1.5-bit DAC serve three phases: 2 reset cycles, 128
+incremental cycles at integrator gain 0.5 and 5 cyclic cycles at gain 1. The
+code is rebuilt from the 135 recorded decisions with redundant signed digits.
+
+Each integrator half is an inverting two-stage pseudo-differential amplifier
+with no tail source. Its offset is stored on C_H in reset, a capacitive
+common-mode feedback (C_M = C2/6) senses the output common mode every cycle,
+and the top plates of the two C1 capacitors are tied while they sample, so
+the input common mode is rejected.
+
+```
+                  φ1: VIN or own output          tie on φ1e
+ VINP ─┐                                 ┌──────── to the N half's C1 top plate
+       ├─[TG]─ C1 ─┬─────────[N]─────────┘
+ Vdac ─┘  φ2       └─[N]φ2── sum ── C_H ── gate ─[hosic_amp, inverting]─┬─ VOUTP ─┬─> comparator HI
+                             ├──── C2 ───────────────────────────────────┤         └─> comparator LO
+                             ├──── C3, incremental mode only ────────────┤    THP, THN from the
+                             └──── C_M/2 from VOUTP, C_M/2 from VOUTN        res_high_po ladder
+ (mirrored half for VINN, VOUTN)
+ IBIAS ─> hosic_bias            CMPHI, CMPLO <─ SR latches ─> DAC decode (kit gates) ─> Vdac switches
+```
+
+## Results
+
+Every figure below is from the schematic netlists (no layout is drawn yet),
+simulated in ngspice with the kit's models. None comes from an extracted
+layout or from the model, which are not built yet. The run that made each
+figure is named beside it.
+
+RESULTS_TABLE
+
+The rows not met yet, and the parts not built yet, are listed in
+`signoff/pending`, which CI prints at the end of every run.
+
+## Set-up and use
+
+HOSIC needs the tools of this kind of machine: ngspice 45, xschem, Tcl with
+tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make convert` | netlists the leaf cells and runs one +0.7 V transistor conversion at tt, then prints its code and its error from the ideal code |
+| `make test` | runs the tcltest suites of the project's scripts, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`.ci/run` installs the Debian packages that the scripts use and runs
+`make test`. Other targets: `make pilot` (the ten-cycle pilot),
+`make switch-ron` (the switch on-resistance sweep) and `make unit` (the
+tcltest suites alone).
+
+## Ports of hosic_adc
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | analog and kit gates |
+| VINP, VINN | in | 0.9 V ± 0.4 V | input, ±0.8 V differential |
+| VREFP, VREFN, VCM | in | 1.3, 0.5, 0.9 V | references, Vref = VREFP − VREFN |
+| VSUM | in | 0.5 V | rest level of the summing nodes |
+| IBIAS | in | 10 µA into a diode | bias current |
+| PHIR | in | CMOS | reset: summing nodes, C1, C2, C3 and C_M to their rest levels |
+| PHIRE | in | CMOS | gate short of the offset storage, falls one slot (25 ns) before PHIR |
+| PHI1, PHI1E | in | CMOS | sampling, and the C1 top-plate tie that opens one slot earlier |
+| PHI2 | in | CMOS | charge transfer and DAC |
+| PHIC | in | CMOS | comparator strobe |
+| MODE | in | CMOS | high from the start of cycle 0 to the end of cycle 129 (incremental), low in cycles 130 to 134 (cyclic) |
+| CMPHI, CMPLO | out | CMOS | latched decisions, Vd > +Vref/4 and Vd > −Vref/4 |
+
+Reset clears the CMPHI latch and sets the CMPLO latch, so the digit that
+cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
+
+## Files
+
+| Folder | Holds |
+|---|---|
+| `xschem/` | leaf schematics and symbols: hosic_amp, hosic_bias, hosic_switch, hosic_ladder, hosic_comparator |
+| `spice/` | hosic_integrator, hosic_logic and hosic_adc |
+| `benches/` | ngspice testbenches and the linearity command |
+| `tools/` | code reconstruction and loop-gain scripts (Tcl) |
+| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `tests/` | tcltest suites, `cases/` (inputs written here) and `faults/` |
+| `doc/` | design review table, design notes, run records |
