@@ -37,6 +37,28 @@ Mirror pole from an oversized cascode
    A 32/1 um PMOS cascode put a pole near 125 MHz and cut the ff_hot reset
    margin to 47 degrees. It is 24/0.75 um now.
 
+Reset noise of 1.0 to 1.5 LSB
+   The noise estimate gives 1.05 to 1.54 LSB against the 0.4 LSB stretch
+   row, almost all of it the sample that C_H freezes when the gate short
+   opens. The input device is not the main term. The reference NMOS (30
+   percent of the noise power at tt) and the bias diode, whose noise reaches
+   the gate through VBN (27 percent), have large gm beside an input of
+   65 uS, and all of it is integrated against a 0.3 pF Cc. In unity feedback
+   the frozen noise falls roughly as kT/Cc, so the cure needs a larger Cc
+   and the current to slew it.
+
+Low-noise amplifier that did not settle
+   A trial amplifier with a 32/0.5 um input in weak inversion, long 1/2 um
+   reference and sink units, Cc of 2.2 pF with a 4.4 kOhm nulling resistor,
+   0.9 pF on the output and an RC filter on VBN brought the estimate to 0.32
+   to 0.40 LSB and met gain, margin and offset at every corner. In the whole
+   converter it failed. The +0.7 V conversion read 1931 at tt, 11 LSB high.
+   In the first charge transfer the N output was kicked up through the
+   feedback capacitors, then slewed down at about 30 uA into 3 pF, rang down
+   to 0.2 V and had not settled when phase 2 ended, so the summing node was
+   still 70 mV off VSUM and its charge stayed behind on C1. The first
+   amplifier was kept. A low-noise version needs its current scaled with Cc.
+
 IBIAS and VBN on one net
    A stacked lvt diode that gave IBIAS its own net raised IBIAS to 1.53 V at
    ss_cold by body effect. A 6 kOhm res_high_po now separates the two nets.
