@@ -109,7 +109,11 @@ Cases of the second reading
      - fixed
      - Port PHIRE drives the gate short and falls one slot (25 ns) before
        PHIR, in the converter sources and in the offset testbench. The
-       sequencer's rule stands on ``signoff/pending``.
+       sequencer's rule stands on ``signoff/pending``. The offset testbench
+       was run once more on a copy with PHIRE falling one slot after PHIR
+       (30 mismatch samples at tt): the 3-sigma offset rose from 1.21 mV to
+       37.9 mV. With both edges at once it stayed at 1.21 mV, because this
+       amplifier rests within 15 mV of VCM in reset.
    * - 4
      - Clearing both latches gives digit -1, not 0, in cycle 2.
      - fixed

@@ -33,7 +33,30 @@ simulated in ngspice with the kit's models. None comes from an extracted
 layout or from the model, which are not built yet. The run that made each
 figure is named beside it.
 
-RESULTS_TABLE
+The figures come from one run of `.ci/run` on a clean clone of commit
+50fe982, on 2026-12-19 (`signoff run signoff/hosic.toml`, verdict SIGNOFF
+OPEN). That whole CI run took about 18 minutes on 8 cores. Benches are
+named as in `signoff/hosic.toml`.
+
+| Row of the specification | Limit | Result | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Midscale fit: code at 0 V against the line through -0.7 and +0.7 V | ±2 LSB | 0 LSB (codes 127, 1024, 1921) | tt | linearity | schematic |
+| +0.7 V conversion against its ideal code 1920 | ±4 LSB | +1, -1, -2, +1 LSB (codes 1921, 1919, 1918, 1921) | tt, ss_cold, ss_hot, ff_hot | convert | schematic |
+| Supply power over a conversion | 0.6 mW | 0.253 mW | tt | linearity | schematic |
+| Amplifier DC gain over 0.5 to 1.3 V | 72 dB min | 80.0 dB worst (83.0, 83.1, 81.0, 80.0) | ff_hot worst | amp_gain | schematic |
+| Phase margin, differential loop | 55° min | 85.4° worst (93.0, 101.5, 95.4, 85.4) | ff_hot worst | stability | schematic |
+| Phase margin, common-mode loop | 55° min | 84.9° worst (94.5, 105.7, 97.8, 84.9) | ff_hot worst | stability | schematic |
+| Phase margin, reset loop | 55° min | 71.7° worst (81.4, 77.5, 80.1, 71.7) | ff_hot worst | stability | schematic |
+| Offset after storage, 3σ of 30 mismatch samples | ±1.5 mV | -1.11 to +1.21 mV | tt | offset | schematic |
+| Output common-mode error after a full-scale conversion | ±60 mV | -2.7, -1.7, +0.1, +15.8 mV | tt, ss_cold, ss_hot, ff_hot | cm_drift | schematic |
+| -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | -1, +1, +1, -1 LSB | tt, ss_cold, ss_hot, ff_hot | cm_drift | schematic |
+| Input noise, stretch | 0.4 LSB | 1.35, 1.05, 1.38, 1.54 LSB, missed | tt, ss_cold, ss_hot, ff_hot | noise (.noise estimate) | schematic |
+| ENOB, comparator offset tolerance, model agreement, INL | | not measured | | model | not built yet |
+| Sequencer bench, reset, flow | | not measured | | sequencer, flow | not built yet |
+
+The full-scale conversion in `cm_drift` reads 2047 at every corner but
+ss_hot (2046). All loops have a low-frequency phase within 3° of zero, so
+none of them is positive.
 
 The rows not met yet, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints at the end of every run.
