@@ -5,7 +5,7 @@
 
 .control
 save v(cmphi) v(cmplo) v(vdd) v(cm) v(xadc.voutp) v(xadc.voutn)
-tran 1n 109.3u
+tran 1n 109.3u 0 5n
 
 * Measure the output common mode at the end of cycle 134
 meas tran cm_voutp find v(xadc.voutp) at=55.198u

@@ -25,7 +25,7 @@ foreach {name vin} $inputs {
     puts $channel ".param vin=$vin"
     puts $channel ".control"
     puts $channel "save v(cmphi) v(cmplo) v(vdd) v(vdd_source) i(vvdd)"
-    puts $channel "tran 1n 55.3u"
+    puts $channel "tran 1n 55.3u 0 5n"
     puts $channel "let supply_power = -v(vdd_source)*i(vvdd)"
     puts $channel "meas tran supply_w avg supply_power from=1.2u to=55.2u"
     puts $channel "let supply_mw = 1000*supply_w"
