@@ -4,13 +4,18 @@ LEAVES := hosic_amp hosic_bias hosic_switch hosic_ladder hosic_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/gds/hosic_integrator.gds
 HOME ?= /tmp
 
-.PHONY: all netlists test unit signoff convert pilot switch-ron clean
+.PHONY: all netlists layout layout-plot test unit signoff convert pilot switch-ron clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUT)
 
 # Netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -18,12 +23,25 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\*\*\.subckt $*\b' $@
 
+# Draw the integrator core; Magic's messages go to the log
+$(LAYOUT): layout/hosic_integrator.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/hosic_integrator.tcl < /dev/null > build/gds/hosic_integrator.log 2>&1 || true
+	@grep -E '^(hosic_integrator:|wrote)' build/gds/hosic_integrator.log || true
+	@test -f $@ || (tail -20 build/gds/hosic_integrator.log; exit 1)
+
+# Picture of the drawn core for the documents
+layout-plot: doc/plots/hosic_integrator_layout.png
+
+doc/plots/hosic_integrator_layout.png: $(LAYOUT) layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) -rd png=$@
+
 # Unit tests of the project's own scripts
 unit:
 	tclsh tests/all.tcl
 
 # Every sign-off configuration, then the open items
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

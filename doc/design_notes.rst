@@ -130,3 +130,53 @@ Vectors lost between analyses
 Noise runs need an AC source
    .noise stops when its input source has no AC value. The noise testbench
    names a source of its own, since only output noise is read.
+
+Layout
+------
+
+Notches along the switch bars
+   The m2 bars that join the transmission-gate strips were 0.26 um tall and
+   the via2 pads on them 0.38 um, which left 0.01 um notches that Magic
+   reported as m2 spacing errors. The bars are now as tall as the pads.
+
+Via pads below the minimum area
+   A via stack from m2 to m4 leaves a lone m3 pad of 0.42 by 0.33 um, under
+   the 0.24 um2 of met3.6. Every passing m3 pad is 0.42 by 0.6 um.
+
+Stubs crossing in the centre gap of the array
+   The units right of the axis are mirrored, so both columns beside the
+   centre gap bring their bottom plates in at the same height, and two via
+   stacks landed 0.5 um apart (m3 and m4 spacing). The centre gap now holds
+   the tracks of the left column, then VSS, then those of the right column.
+
+Via pads near other capacitors
+   capm.11 keeps unrelated m3 1.34 um from a MIM cap, and the first gap
+   tracks were 0.7 um from the units. Each gap now leaves 1.4 um between its
+   tracks and the units on either side.
+
+Miller capacitor in the switch row
+   The height of the amplifier half was taken from its PMOS rings, so its
+   12.1 um Cc reached up into the switch row. The height now includes the
+   capacitor.
+
+N-wells of the two amplifier halves
+   Each half's n-well stopped 0.6 um short of the axis, 1.2 um from its
+   mirror image, under the 1.27 um of nwell.2a. One n-well now runs across
+   the axis.
+
+Rail gaps between switch cells
+   The kit's guard ring stops its m1 0.025 um short of the ring's centre
+   line, so abutted switch cells left 0.05 um gaps in the VSS and VDD rails
+   (met1.2). A continuous m1 rail is drawn along each row.
+
+Wire-load capacitors in the LVS schematic
+   LVS refused the integrator netlist while it held the ideal wire-load
+   capacitors cwsp to cwon. They are removed, since extraction now gives
+   those loads.
+
+Undrawn blocks in the drawn-core row
+   The first drawn-core row ran on the stability testbench, whose fixture
+   holds hosic_bias, the ladder and the comparators, and kind analog judged
+   it on the schematic because those blocks are not drawn. The row now runs
+   on core_loops.sp, where bench currents into the kit devices of hosic_bias
+   set the bias and 48 fF a side stands for the two comparator inputs.

@@ -113,16 +113,4 @@ xcmobp ombp VOUTN P2_EN P2_ENB VDD VSS hosic_switch
 xcmoan oman VOUTP P2_EN P2_ENB VDD VSS hosic_switch
 xcmobn ombn VOUTN P2_EN P2_ENB VDD VSS hosic_switch
 
-* Wire load estimates, to be replaced by extraction
-* Summing nodes and gates are short by placement, outputs run to both comparators.
-cwsp sp VSS 8f
-cwsn sn VSS 8f
-cwgp gp VSS 4f
-cwgn gn VSS 4f
-cwtp tp VSS 6f
-cwtn tn VSS 6f
-cwbp bp VSS 10f
-cwbn bn VSS 10f
-cwop VOUTP VSS 25f
-cwon VOUTN VSS 25f
 .ends hosic_integrator

@@ -208,10 +208,9 @@ T {6 bias units, 30 uA sink} 740 85 0 0 0.25 0.25 {}
 T {compensation} 1090 -330 0 0 0.35 0.35 {}
 T {M1 runs in strong inversion so its gm stays near 65 uS. Twice its width moves the reset-loop
 crossover toward the 5 kOhm switch pole and the output pole, and the ff_hot margin falls from 59 to 47 deg.} -420 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1150 -240 0 0 {name=R1
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1150 -240 0 0 {name=R1
 L=13
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1150 -270 0 1 {name=l41 sig_type=std_logic lab=stage1}

@@ -1,0 +1,921 @@
+# HOSIC integrator core layout
+
+# Amplifier half: model, total width, length, fingers, multiplier, drain gate source, row
+# Drain and source pins of a device may be given in either order, since LVS permutes them.
+set amp_devices {
+    M7  pfet_01v8_lvt 24   0.75 4 1 mirror_a    mirror_gate VDD         top
+    M5  pfet_01v8_lvt 24   0.75 4 1 mirror_gate VBPC        mirror_a    top
+    M8  pfet_01v8_lvt 24   0.75 4 1 mirror_b    mirror_gate VDD         top
+    M6  pfet_01v8_lvt 24   0.75 4 1 stage1      VBPC        mirror_b    top
+    M9  pfet_01v8     40   0.35 8 1 OUT         stage1      VDD         top
+    M3  nfet_01v8_lvt 4    0.5  1 1 mirror_gate VBNC        cascode_a   bottom
+    M1  nfet_01v8_lvt 0.8  1    1 1 cascode_a   IN          VSS         bottom
+    M4  nfet_01v8     4    0.5  1 1 stage1      VBNC        cascode_b   bottom
+    M2  nfet_01v8     2    1    1 3 cascode_b   VBN         VSS         bottom
+    M10 nfet_01v8     2    1    1 6 OUT         VBN         VSS         bottom
+}
+
+# Amplifier half: nulling resistor (width, length, ends) and Miller capacitor (side, plates)
+set amp_resistors {
+    R1 0.35 13 zero stage1
+}
+set amp_capacitors {
+    C1 12.1 zero OUT
+}
+
+# Integrator capacitor units: side in um for each kind
+set unit_side {c1 5.97 c2 5.97 c3 5.97 ch 6.92 cm 3.39 dummy 5.97}
+
+# Output
+set root [pwd]
+set work $root/build/layout
+set gds_file $root/build/gds/hosic_integrator.gds
+file delete -force $work $gds_file
+file mkdir $work [file dirname $gds_file]
+cd $work
+snap internal
+drc off
+
+# Geometry helpers, in internal units of 5 nm
+proc u {um} {
+    expr {int(round($um * 200.0))}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Vias centred on a point, with the enclosures of the kit's own via procs
+# Pads suit horizontal m1 and m3 and vertical m2 and m4.
+proc via {level x y} {
+    switch $level {
+        1 {
+            rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+            rect m1 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
+            rect m2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+        }
+        2 {
+            rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+            rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+            rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
+        }
+        3 {
+            rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+            rect m3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
+            rect m4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+        }
+    }
+}
+
+# Stack vias from one metal to another
+# A passing m3 pad is 0.42 by 0.6 um, for the 0.24 um2 minimum area.
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+    if {$from < 3 && $to > 3} {
+        rect m3 [expr {$x - 42}] [expr {$y - 60}] [expr {$x + 42}] [expr {$y + 60}]
+    }
+}
+
+# Wires of a given width along one axis
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Bounding box of one layer inside a window of the edit cell
+proc measure {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
+# Point of a placed instance: orientation 0 or h (mirror x), v (mirror y), r90, hv
+proc place_point {orient ox oy x y} {
+    switch $orient {
+        0 {list [expr {$ox + $x}] [expr {$oy + $y}]}
+        h {list [expr {$ox - $x}] [expr {$oy + $y}]}
+        v {list [expr {$ox + $x}] [expr {$oy - $y}]}
+        hv {list [expr {$ox - $x}] [expr {$oy - $y}]}
+        90 {list [expr {$ox + $y}] [expr {$oy - $x}]}
+    }
+}
+
+proc place {cell orient x y} {
+    load $::top_cell
+    box values 0 0 0 0
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent $x $y
+    } elseif {$orient eq "hv"} {
+        getcell $cell 180 child 0 0 parent $x $y
+    } else {
+        getcell $cell $orient child 0 0 parent $x $y
+    }
+}
+
+# Transistor cell: gate bar above the fingers, source bar across them, drain bar below
+# Pins are points of the cell, and every route leaves them towards +y.
+proc mos_cell {name model finger_w l fingers} {
+    load $name
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $finger_w
+    dict set params l $l
+    dict set params nf $fingers
+    dict set params m 1
+    dict set params topc 1
+    dict set params botc 0
+    dict set params viagt 100
+    sky130::sky130_fd_pr__${model}_draw $params
+    lassign [property FIXED_BBOX] bx1 by1 bx2 by2
+
+    # Strip and gate contact positions
+    set pitch [u [expr {$l + 0.29}]]
+    set x0 [expr {-$fingers * $pitch / 2}]
+    set clear [expr {$by2 - 60}]
+    lassign [measure metal1 [expr {$x0 - 2}] $by1 [expr {$x0 + 2}] $clear] - sy1 - sy2
+    set xg0 [expr {$x0 + $pitch / 2}]
+    lassign [measure metal1 [expr {$xg0 - 2}] $by1 [expr {$xg0 + 2}] $clear] - gy1 - gy2
+    lassign [measure metal1 $x0 [expr {$gy1 + 2}] [expr {$x0 + $pitch}] [expr {$gy2 - 2}]] gx1 - gx2 -
+    set half_pad [expr {($gx2 - $gx1) / 2}]
+    set x_last [expr {$x0 + $fingers * $pitch}]
+
+    # Gate bar, extended to its pin
+    set xg [expr {$x0 + 150}]
+    set yg [expr {($gy1 + $gy2) / 2}]
+    set gate_end [expr {max($xg + 36, $xg0 + ($fingers - 1) * $pitch + $half_pad)}]
+    rect m1 $gx1 $gy1 $gate_end $gy2
+    via 1 $xg $yg
+
+    # Source bar on m2 over the even strips
+    set ys [expr {($sy1 + $sy2) / 2}]
+    for {set k 0} {$k <= $fingers} {incr k 2} {
+        via 1 [expr {$x0 + $k * $pitch}] $ys
+    }
+    set last_source [expr {$x0 + 2 * ($fingers / 2) * $pitch}]
+    rect m2 [expr {$x0 - 26}] [expr {$ys - 26}] [expr {$last_source + 26}] [expr {$ys + 26}]
+
+    # Drain bar on m1 below the odd strips
+    set xd [expr {max($x_last + 100, $x0 + 300)}]
+    set yd [expr {$sy1 - 54}]
+    for {set k 1} {$k <= $fingers} {incr k 2} {
+        set x [expr {$x0 + $k * $pitch}]
+        rect m1 [expr {$x - 23}] $yd [expr {$x + 23}] $sy1
+    }
+    rect m1 [expr {$x0 + $pitch - 23}] [expr {$yd - 26}] [expr {$xd + 36}] [expr {$yd + 26}]
+    via 1 $xd $yd
+
+    save $name
+    return [dict create G [list $xg $yg] S [list $x0 $ys] D [list $xd $yd] \
+        ring [list $bx1 $by1 $bx2 $by2] span [list $x0 $xd]]
+}
+
+# Transmission gate half: four fingers, A A B B A on the strips, gate contacts alternating
+# below (fingers 0 and 2) and above (fingers 1 and 3)
+proc tg_half {name model finger_w rail} {
+    load $name
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $finger_w
+    dict set params l 0.35
+    dict set params nf 4
+    dict set params min_allc 1
+    dict set params via$rail 100
+    sky130::sky130_fd_pr__${model}_draw $params
+    lassign [property FIXED_BBOX] bx1 by1 bx2 by2
+    set pitch [u 0.64]
+    set x0 [expr {-2 * $pitch}]
+    lassign [measure metal1 [expr {$x0 - 2}] [expr {$by1 + 60}] [expr {$x0 + 2}] [expr {$by2 - 60}]] - sy1 - sy2
+    set xb [expr {$x0 + $pitch / 2}]
+    set xt [expr {$x0 + 3 * $pitch / 2}]
+    lassign [measure metal1 [expr {$xb - 2}] [expr {$by1 + 60}] [expr {$xb + 2}] 0] - ly1 - ly2
+    lassign [measure metal1 [expr {$xt - 2}] 0 [expr {$xt + 2}] [expr {$by2 - 60}]] - uy1 - uy2
+    lassign [measure metal1 $x0 [expr {$uy1 + 2}] [expr {$x0 + 2 * $pitch}] [expr {$uy2 - 2}]] px1 - px2 -
+    save $name
+    return [dict create pitch $pitch x0 $x0 strip [list $sy1 $sy2] lower [list $ly1 $ly2] \
+        upper [list $uy1 $uy2] half_pad [expr {($px2 - $px1) / 2}] ring [list $bx1 $by1 $bx2 $by2]]
+}
+
+# Switch cell: NMOS half below, PMOS half above, pins as m4 pads
+proc switch_cell {} {
+    set n [tg_half hosic_switch_n nfet_01v8_lvt 1 gb]
+    set p [tg_half hosic_switch_p pfet_01v8_lvt 1.5 gt]
+    load hosic_switch
+    set pitch [dict get $n pitch]
+    set x0 [dict get $n x0]
+    set hp [dict get $n half_pad]
+    lassign [dict get $n ring] - nby1 - nby2
+    lassign [dict get $p ring] - pby1 - pby2
+    set dy [expr {$nby2 - $pby1 + [u 1.6]}]
+    box values 0 0 0 0
+    getcell hosic_switch_n child 0 0 parent 0 0
+    getcell hosic_switch_p child 0 0 parent 0 $dy
+
+    # Strip bars: A on strips 0, 1 and 4, B on strips 2 and 3
+    lassign [dict get $n strip] nsy1 nsy2
+    lassign [dict get $p strip] psy1 psy2
+    set ya_n [expr {$nsy2 - 36}]
+    set yb_n [expr {$nsy1 + 36}]
+    set ya_p [expr {$dy + $psy2 - 36}]
+    set yb_p [expr {$dy + $psy1 + 36}]
+    foreach {ya yb} [list $ya_n $yb_n $ya_p $yb_p] {
+        foreach k {0 1 4} {via 1 [expr {$x0 + $k * $pitch}] $ya}
+        foreach k {2 3} {via 1 [expr {$x0 + $k * $pitch}] $yb}
+        hwire m2 $ya [expr {$x0 - 26}] [expr {$x0 + 4 * $pitch + 26}] 76
+        hwire m2 $yb [expr {$x0 + 2 * $pitch - 26}] [expr {$x0 + 3 * $pitch + 26}] 76
+    }
+
+    # A and B joined on m3
+    set xa [expr {$x0 + 56}]
+    set xb [expr {$x0 + 366}]
+    foreach {x y1 y2} [list $xa $ya_n $ya_p $xb $yb_n $yb_p] {
+        via 2 $x $y1
+        via 2 $x $y2
+        vwire m3 $x $y1 $y2 60
+    }
+
+    # EN: NMOS upper contacts to PMOS lower contacts
+    lassign [dict get $n upper] nuy1 nuy2
+    lassign [dict get $p lower] ply1 ply2
+    set ply1 [expr {$ply1 + $dy}]
+    set ply2 [expr {$ply2 + $dy}]
+    rect m1 [expr {$x0 + 3 * $pitch / 2 - $hp}] $nuy1 [expr {$x0 + 7 * $pitch / 2 + $hp}] $nuy2
+    rect m1 [expr {$x0 + $pitch / 2 - $hp}] $ply1 [expr {$x0 + 5 * $pitch / 2 + $hp}] $ply2
+    set xen [expr {$x0 + 216}]
+    vwire m1 $xen $nuy1 $ply2 46
+    set yen [expr {($nby2 + $dy + $pby1) / 2}]
+    stack $xen $yen 1 4
+
+    # ENB: NMOS lower contacts to PMOS upper contacts, round the left side on m2
+    lassign [dict get $n lower] nly1 nly2
+    lassign [dict get $p upper] puy1 puy2
+    set puy1 [expr {$puy1 + $dy}]
+    set puy2 [expr {$puy2 + $dy}]
+    set xl [expr {$x0 - 94}]
+    rect m1 [expr {$xl - 36}] $nly1 [expr {$x0 + 5 * $pitch / 2 + $hp}] $nly2
+    rect m1 [expr {$xl - 36}] $puy1 [expr {$x0 + 7 * $pitch / 2 + $hp}] $puy2
+    set yl_n [expr {($nly1 + $nly2) / 2}]
+    set yl_p [expr {($puy1 + $puy2) / 2}]
+    via 1 $xl $yl_n
+    via 1 $xl $yl_p
+    vwire m2 $xl $yl_n $yl_p 52
+    stack $xl $yl_p 2 4
+
+    # Pads for the routes above
+    via 3 $xa $ya_p
+    via 3 $xb $yb_p
+    save hosic_switch
+    lassign [dict get $n ring] bx1 - bx2 -
+    return [dict create A [list $xa $ya_p] B [list $xb $yb_p] EN [list $xen $yen] ENB [list $xl $yl_p] \
+        vss $nby1 vdd [expr {$dy + $pby2}] x1 $bx1 x2 $bx2]
+}
+
+# MIM unit: top plate on m4 over the cap, bottom plate brought up to an m4 strip on the right
+proc cap_cell {name side} {
+    load $name
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $side
+    dict set params l $side
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+    lassign [property FIXED_BBOX] bx1 by1 bx2 by2
+    select top cell
+    set outline [box values]
+    set top [measure metal4 $bx1 $by1 $bx2 $by2]
+    set bottom [measure metal4 $bx2 $by1 [lindex $outline 2] $by2]
+    save $name
+    return [dict create top $top bottom $bottom outline $outline]
+}
+
+# Poly resistor, drawn along y with its contacts at both ends
+proc resistor_cell {name w l} {
+    load $name
+    box values 0 0 0 0
+    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params viagl 100
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+    lassign [property FIXED_BBOX] bx1 by1 bx2 by2
+    set upper [measure metal1 [expr {$bx1 + 60}] 0 [expr {$bx2 - 60}] [expr {$by2 - 60}]]
+    set lower [measure metal1 [expr {$bx1 + 60}] [expr {$by1 + 60}] [expr {$bx2 - 60}] 0]
+    set yu [expr {([lindex $upper 1] + [lindex $upper 3]) / 2}]
+    set yl [expr {([lindex $lower 1] + [lindex $lower 3]) / 2}]
+    via 1 0 $yu
+    via 1 0 $yl
+    save $name
+    return [dict create P [list 0 $yu] M [list 0 $yl] ring [list $bx1 $by1 $bx2 $by2]]
+}
+
+# Channel of m3 tracks, one a net, in the order given from y0 upwards
+# A connection is {net x y layer}: a vertical stub on m2 or m4 from (x, y) to the track.
+set track_pitch [u 0.7]
+
+proc route_channel {y0 order connections {extra {}}} {
+    global track_pitch
+    set level {m2 2 m4 3}
+    set width {m2 56 m4 68}
+    set track {}
+    set reach {}
+    foreach net $order {
+        dict set track $net [expr {$y0 + [llength [dict keys $track]] * $track_pitch}]
+    }
+    foreach connection $connections {
+        lassign $connection net x y layer
+        if {![dict exists $track $net]} {
+            error "no track for $net"
+        }
+        set yt [dict get $track $net]
+        vwire $layer $x $y $yt [dict get $width $layer]
+        via [dict get $level $layer] $x $yt
+        dict lappend reach $net $x
+    }
+    dict for {net xs} $extra {
+        foreach x $xs {dict lappend reach $net $x}
+    }
+    set ::track_span {}
+    dict for {net xs} $reach {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 42}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 42}]
+        hwire m3 [dict get $track $net] $x1 $x2 68
+        dict set ::track_span $net [list $x1 $x2]
+    }
+    return $track
+}
+
+# Row of cells placed leftwards from x_start, skipping a keep-out interval
+# An item is {cell orient left right}, with left and right its extent in cell x.
+proc place_row {items x_start y keepout gap} {
+    lassign $keepout k1 k2
+    set x $x_start
+    set origins {}
+    foreach item $items {
+        lassign $item cell orient left right yoff
+        set ox [expr {$x - $right}]
+        if {$ox + $left < $k2 && $ox + $right > $k1} {
+            set ox [expr {$k1 - $gap - $right}]
+        }
+        getcell $cell {*}[expr {$orient eq "0" ? "" : $orient}] child 0 0 parent $ox [expr {$y + $yoff}]
+        lappend origins [list $ox [expr {$y + $yoff}]]
+        set x [expr {$ox + $left - $gap}]
+    }
+    return $origins
+}
+
+# Amplifier half, drawn left of x = 0 so that its mirror image is the N half
+# PMOS devices and the Miller capacitor face the channel from above, NMOS devices and the
+# resistor from below. The trunks to the main channel pass through the keep-out.
+proc amp_half {keepout trunks} {
+    global amp_devices amp_resistors amp_capacitors
+    set gap [u 0.8]
+    set upper {}
+    set lower {}
+    set nets {}
+    set pins {}
+    foreach {name model w l nf m d g s row} $amp_devices {
+        set cell hosic_amp_[string tolower $name]
+        set finger_w [expr {double($w) / $nf}]
+        if {abs($finger_w * 200 - round($finger_w * 200)) > 1e-6} {
+            error "$name finger width $finger_w um is off the 5 nm grid"
+        }
+        set cell_pins [mos_cell $cell $model $finger_w $l [expr {$nf * $m}]]
+        lassign [dict get $cell_pins ring] rx1 ry1 rx2 ry2
+        lassign [dict get $cell_pins span] sx1 sx2
+        set left [expr {min($rx1 - 40, $sx1 - 42)}]
+        set right [expr {max($rx2 + 40, $sx2 + 42)}]
+        set item [list $cell [expr {$row eq "top" ? "v" : "0"}] $left $right \
+            [expr {$row eq "top" ? $ry2 : -$ry2}]]
+        set device [list $row $cell_pins [dict create G $g S $s D $d] $rx1 $rx2]
+        if {$row eq "top"} {
+            lappend upper $item
+            lappend upper_devices $device
+        } else {
+            lappend lower $item
+            lappend lower_devices $device
+        }
+        lappend nets $d $g $s
+    }
+    foreach {name w l a b} $amp_resistors {
+        set cell hosic_amp_[string tolower $name]
+        set cell_pins [resistor_cell $cell $w $l]
+        lassign [dict get $cell_pins ring] rx1 ry1 rx2 ry2
+        lappend lower [list $cell 90 $ry1 $ry2 $rx1]
+        lappend lower_devices [list resistor $cell_pins [dict create P $a M $b] $ry1 $ry2]
+        lappend nets $a $b
+    }
+    foreach {name side a b} $amp_capacitors {
+        set cell hosic_amp_[string tolower $name]
+        set cell_pins [cap_cell $cell $side]
+        lassign [dict get $cell_pins outline] ox1 oy1 ox2 oy2
+        lappend upper [list $cell 0 $ox1 $ox2 [expr {-$oy1}]]
+        lappend upper_devices [list capacitor $cell_pins [dict create top $a bottom $b] $ox1 $ox2]
+        lappend nets $a $b
+    }
+
+    # Tracks: VSS nearest the NMOS row, VDD nearest the PMOS row
+    set order [list VSS {*}[lsort -unique [lsearch -all -inline -not -regexp $nets {^VDD$|^VSS$}]] VDD]
+    set y0 [u 0.9]
+    set y_upper [expr {$y0 + ([llength $order] - 1) * $::track_pitch + [u 0.9]}]
+
+    load hosic_amp_half
+    set lower_origins [place_row $lower [u -2] 0 {1 1} $gap]
+    set upper_origins [place_row $upper [u -2] $y_upper $keepout $gap]
+
+    # Stubs of the pins
+    set connections {}
+    set rail_lower [u -1.0]
+    set rail_upper [u -1.0]
+    foreach device $lower_devices origin $lower_origins {
+        lassign $device kind cell_pins roles rx1 rx2
+        lassign $origin ox oy
+        dict for {role net} $roles {
+            lassign [dict get $cell_pins $role] x y
+            if {$kind eq "resistor"} {
+                lassign [place_point 90 $ox $oy $x $y] px py
+            } else {
+                lassign [place_point 0 $ox $oy $x $y] px py
+            }
+            lappend connections [list $net $px $py m2]
+        }
+        set rail_lower [expr {min($rail_lower, $ox + $rx1)}]
+    }
+    foreach device $upper_devices origin $upper_origins {
+        lassign $device kind cell_pins roles rx1 rx2
+        lassign $origin ox oy
+        dict for {role net} $roles {
+            if {$kind eq "capacitor"} {
+                lassign [dict get $cell_pins $role] x1 y1 x2 y2
+                lappend connections [list $net [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y1}] m4]
+            } else {
+                lassign [dict get $cell_pins $role] x y
+                lassign [place_point v $ox $oy $x $y] px py
+                stack $px $py 2 4
+                lappend connections [list $net $px $py m4]
+                set rail_upper [expr {min($rail_upper, $ox + $rx1)}]
+            }
+        }
+    }
+
+    # Body rails along the rings facing the channel, tied near the axis
+    set tie [u -1.0]
+    hwire m1 0 $rail_lower $tie 46
+    via 1 $tie 0
+    lappend connections [list VSS $tie 0 m2]
+    hwire m1 $y_upper $rail_upper $tie 46
+    stack $tie $y_upper 1 4
+    lappend connections [list VDD $tie $y_upper m4]
+
+    # One n-well over the PMOS row, joined with the mirror image at x = 0
+    set top 0
+    set cap_top 0
+    foreach device $upper_devices {
+        lassign $device kind cell_pins
+        if {$kind ne "capacitor"} {
+            lassign [dict get $cell_pins ring] - ry1 - ry2
+            set top [expr {max($top, $ry2 - $ry1)}]
+        } else {
+            lassign [dict get $cell_pins outline] - oy1 - oy2
+            set cap_top [expr {max($cap_top, $oy2 - $oy1)}]
+        }
+    }
+    rect nwell [expr {$rail_upper - [u 0.4]}] [expr {$y_upper - [u 0.4]}] 0 \
+        [expr {$y_upper + $top + [u 0.4]}]
+
+    set extra [dict create VSS 0 VDD 0 VBN 0 VBNC 0 VBPC 0]
+    dict for {net x} $trunks {dict lappend extra $net $x}
+    set tracks [route_channel $y0 $order $connections $extra]
+    save hosic_amp_half
+    return [dict create tracks $tracks span $::track_span top [expr {$y_upper + max($top + [u 0.4], $cap_top)}]]
+}
+
+# Capacitor array: 6 by 6 units of both halves with a ring of dummies, mirrored about x = 0
+# Each quad of one kind sits at rows r, 7 - r and columns c, 7 - c: P at (r, c) and
+# (7 - r, 7 - c), N at the mirror places, so every group has its centroid at the centre.
+# Row pair, column pair and kind of each quad; rows count from the bottom
+set quads {
+    1 1 c1a   2 1 c1b   3 1 cm
+    1 2 c2a   2 2 c2b   3 2 cha
+    1 3 c3a   2 3 c3b   3 3 chb
+}
+
+# Plates of each kind and half: top plate (m4) first, as the MIM is written
+set plates {
+    c1 {bp tp bn tn}
+    c2 {sp x2p sn x2n}
+    c3 {y3p x3p y3n x3n}
+    ch {sp gp sn gn}
+    cm {imp omap imp ombp imn oman imn ombn}
+}
+
+proc cap_array {} {
+    global quads plates unit_side
+    set track_step [u 0.5]
+
+    # Unit cells, one a size
+    set sizes {}
+    dict for {kind side} $unit_side {
+        set cell hosic_cap_[string map {. p} $side]
+        if {![dict exists $sizes $cell]} {
+            dict set sizes $cell [cap_cell $cell $side]
+        }
+        dict set cell_of $kind $cell
+    }
+
+    # Fill the slots: dummies, then the quads
+    for {set r 0} {$r < 8} {incr r} {
+        for {set c 0} {$c < 8} {incr c} {
+            dict set slot $r,$c [list dummy VSS VSS]
+        }
+    }
+    foreach {rp cp name} $quads {
+        set kind [string range $name 0 1]
+        set nets [dict get $plates $kind]
+        if {$kind eq "cm"} {
+            lassign $nets tp1 bp1 tp2 bp2 tn1 bn1 tn2 bn2
+        } else {
+            lassign $nets tp1 bp1 tn1 bn1
+            lassign $nets tp2 bp2 tn2 bn2
+        }
+        set r2 [expr {7 - $rp}]
+        set c2 [expr {7 - $cp}]
+        dict set slot $rp,$cp [list $kind $tp1 $bp1]
+        dict set slot $r2,$c2 [list $kind $tp2 $bp2]
+        dict set slot $rp,$c2 [list $kind $tn1 $bn1]
+        dict set slot $r2,$cp [list $kind $tn2 $bn2]
+    }
+
+    # Slot pitch from the largest unit and the widest gap
+    set width 0
+    set height 0
+    dict for {cell geometry} $sizes {
+        lassign [dict get $geometry outline] x1 y1 x2 y2
+        set width [expr {max($width, $x2 - $x1)}]
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+
+    # Stubs: the top plate leaves towards the cap side, the bottom strip towards its own side.
+    # Units right of the axis are mirrored, so the centre gap takes bottom plates from both sides.
+    set stubs {}
+    for {set r 0} {$r < 8} {incr r} {
+        for {set c 0} {$c < 8} {incr c} {
+            lassign [dict get $slot $r,$c] kind top bottom
+            set mirrored [expr {$c >= 4}]
+            set top_gap [expr {$mirrored ? $c : $c - 1}]
+            set bottom_gap [expr {$mirrored ? $c - 1 : $c}]
+            set side [expr {$mirrored ? "R" : "L"}]
+            if {$kind eq "dummy"} {
+                lappend stubs [list $r $c bottom $bottom_gap VSS]
+            } else {
+                lappend stubs [list $r $c top $top_gap $top:[expr {$mirrored ? "L" : "R"}]]
+                lappend stubs [list $r $c bottom $bottom_gap $bottom:$side]
+            }
+        }
+    }
+    set gap_keys {}
+    foreach stub $stubs {
+        lassign $stub r c plate gap key
+        if {$gap < 0 || $gap > 6} {
+            error "stub of $r,$c leaves the array"
+        }
+        if {![dict exists $gap_keys $gap] || $key ni [dict get $gap_keys $gap]} {
+            dict lappend gap_keys $gap $key
+        }
+    }
+    set most 0
+    dict for {gap keys} $gap_keys {
+        set most [expr {max($most, [llength $keys])}]
+    }
+    # Via pads keep 1.34 um from every other cap (capm.11)
+    set gap_width [expr {($most - 1) * $track_step + [u 2.8]}]
+    set px [expr {$width + $gap_width}]
+    set py [expr {$height + [u 1.2]}]
+    set bottom [u 1.0]
+
+    load hosic_capacitors
+    for {set r 0} {$r < 8} {incr r} {
+        for {set c 0} {$c < 8} {incr c} {
+            lassign [dict get $slot $r,$c] kind
+            set cell [dict get $cell_of $kind]
+            lassign [dict get $sizes $cell outline] x1 y1 x2 y2
+            set xc [expr {($c * 2 - 7) * $px / 2}]
+            set yc [expr {$bottom + $r * $py + $py / 2}]
+            set oy [expr {$yc - ($y1 + $y2) / 2}]
+            if {$c >= 4} {
+                set ox [expr {$xc + ($x1 + $x2) / 2}]
+                getcell $cell h child 0 0 parent $ox $oy
+                set orient h
+            } else {
+                set ox [expr {$xc - ($x1 + $x2) / 2}]
+                getcell $cell child 0 0 parent $ox $oy
+                set orient 0
+            }
+            dict set unit $r,$c [list $cell $orient $ox $oy $yc]
+        }
+    }
+
+    # Tracks of each gap, centred between the slots
+    # In the centre gap both sides arrive at the same heights, so the left tracks come first.
+    set center {}
+    foreach side {L VSS R} {
+        foreach key [dict get $gap_keys 3] {
+            if {[lindex [split $key :] end] eq $side} {lappend center $key}
+        }
+    }
+    dict set gap_keys 3 $center
+    set exits {}
+    dict for {gap keys} $gap_keys {
+        set xg [expr {($gap - 3) * $px}]
+        set n [llength $keys]
+        set i 0
+        foreach key $keys {
+            dict set track_x $gap,$key [expr {$xg + (2 * $i - $n + 1) * $track_step / 2}]
+            incr i
+        }
+    }
+
+    # Stubs on m4 from each plate to its track, then down to m2
+    set offset [expr {$height / 4}]
+    foreach stub $stubs {
+        lassign $stub r c plate gap key
+        lassign [dict get $unit $r,$c] cell orient ox oy yc
+        set geometry [dict get $sizes $cell]
+        lassign [dict get $geometry $plate] x1 y1 x2 y2
+        if {$plate eq "top"} {
+            set ys [expr {min($yc + $offset, $oy + $y2 - 40)}]
+        } else {
+            set ys [expr {max($yc - $offset, $oy + $y1 + 40)}]
+        }
+        if {$orient eq "h"} {
+            lassign [list [expr {$ox - $x2}] [expr {$ox - $x1}]] x1 x2
+        } else {
+            lassign [list [expr {$ox + $x1}] [expr {$ox + $x2}]] x1 x2
+        }
+        set xt [dict get $track_x $gap,$key]
+        set from [expr {$xt < $x1 ? $x1 + 40 : $x2 - 40}]
+        hwire m4 $ys $from $xt 68
+        stack $xt $ys 2 4
+        if {$key eq "VSS"} {
+            lassign [dict get $geometry top] t1 ty1 t2 ty2
+            if {$orient eq "h"} {
+                lassign [list [expr {$ox - $t2}] [expr {$ox - $t1}]] t1 t2
+            } else {
+                lassign [list [expr {$ox + $t1}] [expr {$ox + $t2}]] t1 t2
+            }
+            set yb [expr {$oy + ($ty1 + $ty2) / 2}]
+            if {$x1 > $t2} {
+                hwire m4 $yb [expr {$t2 - 40}] [expr {$x1 + 40}] 200
+            } else {
+                hwire m4 $yb [expr {$x2 - 40}] [expr {$t1 + 40}] 200
+            }
+        }
+        dict lappend reach $gap,$key $ys
+    }
+    dict for {place ys} $reach {
+        set xt [dict get $track_x $place]
+        vwire m2 $xt 0 [tcl::mathfunc::max {*}$ys] 56
+        set key [lindex [split $place ,] 1]
+        lappend exits [list [lindex [split $key :] 0] $xt]
+    }
+    save hosic_capacitors
+    return $exits
+}
+
+# Transmission gates of each half, from the corridor outwards: name A B EN ENB
+set switches_p {
+    xshp   gp   VOUTP RE_EN  RE_ENB
+    xc2op  x2p  VOUTP R_ENB  R_EN
+    xc2rp  x2p  VCM   R_EN   R_ENB
+    xc3op  x3p  VOUTP MO_EN  MO_ENB
+    xc3rp  x3p  VCM   R_EN   R_ENB
+    xcmoap omap VOUTP P2_EN  P2_ENB
+    xcmrap omap VCM   CMR_EN CMR_ENB
+    xcmobp ombp VOUTN P2_EN  P2_ENB
+    xcmrbp ombp VCM   CMR_EN CMR_ENB
+    xinp   bp   VINP  I1_EN  I1_ENB
+    xcyp   bp   VOUTP C1_EN  C1_ENB
+    xdpp   bp   VREFP DP_EN  DP_ENB
+    xdzp   bp   VCM   DZ_EN  DZ_ENB
+    xdnp   bp   VREFN DN_EN  DN_ENB
+}
+set switches_n {
+    xshn   gn   VOUTN RE_EN  RE_ENB
+    xc2on  x2n  VOUTN R_ENB  R_EN
+    xc2rn  x2n  VCM   R_EN   R_ENB
+    xc3on  x3n  VOUTN MO_EN  MO_ENB
+    xc3rn  x3n  VCM   R_EN   R_ENB
+    xcmoan oman VOUTP P2_EN  P2_ENB
+    xcmran oman VCM   CMR_EN CMR_ENB
+    xcmobn ombn VOUTN P2_EN  P2_ENB
+    xcmrbn ombn VCM   CMR_EN CMR_ENB
+    xinn   bn   VINN  I1_EN  I1_ENB
+    xcyn   bn   VOUTN C1_EN  C1_ENB
+    xdpn   bn   VREFN DP_EN  DP_ENB
+    xdzn   bn   VCM   DZ_EN  DZ_ENB
+    xdnn   bn   VREFP DN_EN  DN_ENB
+}
+
+# Summing-node NMOS switches of the P half, from the axis outwards: name width drain gate source
+# The N half uses the same list with its own nets; the tie switch sits on the axis.
+set nswitches {
+    xtied 0.42 t TIE_ENB t
+    xtr   0.84 t R_EN    VSUM
+    xts   0.84 t P2_EN   s
+    xtsd  0.42 s P2_ENB  s
+    xsr   0.84 s R_EN    VSUM
+    xsrd  0.42 s R_ENB   s
+    xc3s  0.84 y3 M_EN   s
+    xc3v  0.84 y3 R_EN   VSUM
+    xcms  0.84 im P2_EN  s
+    xcmv  0.84 im CMR_EN VSUM
+}
+
+# Main channel tracks from the switch row up to the capacitors
+# The summing nodes run farthest from the phase lines, beyond VSS.
+set main_tracks {
+    M_ENB M_EN TIE_ENB TIE_EN I1_EN I1_ENB C1_EN C1_ENB DP_EN DP_ENB DZ_EN DZ_ENB DN_EN DN_ENB
+    MO_EN MO_ENB CMR_EN CMR_ENB RE_EN RE_ENB R_EN R_ENB P2_EN P2_ENB
+    VDD VREFP VREFN VCM VINP VINN VOUTP VOUTN VSUM VSS
+    x2p x2n x3p x3n omap oman ombp ombn bp bn y3p y3n imp imn tp tn sp sn gp gn
+}
+
+# Net of a summing switch terminal in one half
+proc half_net {net half} {
+    if {[regexp {^[a-z]} $net]} {
+        return $net$half
+    }
+    return $net
+}
+
+# Cells
+set top_cell hosic_integrator
+set switch [switch_cell]
+foreach width {0.84 0.42} {
+    set nsw($width) [mos_cell hosic_nsw_[string map {. p} $width] nfet_01v8_lvt $width 0.15 1]
+}
+set exits [cap_array]
+
+# Extent of a cell in x, pins and ring included
+proc extent {pins} {
+    lassign [dict get $pins ring] rx1 - rx2 -
+    lassign [dict get $pins span] sx1 sx2
+    list [expr {min($rx1 - 40, $sx1 - 42)}] [expr {max($rx2 + 40, $sx2 + 42)}]
+}
+
+# Switch row of the P half, leftwards from the tie switch on the axis
+set gap [u 0.5]
+lassign [extent $nsw(0.84)] tie_left tie_right
+set tie_x [expr {-($tie_left + $tie_right) / 2}]
+set x [expr {$tie_x + $tie_left - $gap}]
+set nsw_places {}
+foreach {name width d g s} $nswitches {
+    lassign [extent $nsw($width)] left right
+    set ox [expr {$x - $right}]
+    lappend nsw_places [list $name $width $d $g $s $ox]
+    set x [expr {$ox + $left - $gap}]
+}
+set corridor_right $x
+set corridor_left [expr {$x - [u 2.6]}]
+set trunk_x [dict create gp [expr {$corridor_left + [u 0.45]}] VDD [expr {$corridor_left + [u 1.3]}] \
+    VSS [expr {$corridor_left + [u 2.15]}]]
+set switch_pitch [expr {[dict get $switch x2] - [dict get $switch x1]}]
+set switch_first [expr {$corridor_left - [u 0.6] - [dict get $switch x2]}]
+set switch_last [expr {$switch_first - ([llength $switches_p] / 5 - 1) * $switch_pitch}]
+
+# Amplifier halves, with the trunk corridor kept clear
+set amp [amp_half [list $corridor_left $corridor_right] \
+    [dict create IN [dict get $trunk_x gp] VDD [dict get $trunk_x VDD] VSS [dict get $trunk_x VSS]]]
+load $top_cell
+box values 0 0 0 0
+getcell hosic_amp_half child 0 0 parent 0 0
+getcell hosic_amp_half h child 0 0 parent 0 0
+
+# Rows above the amplifiers
+set row_bottom [expr {[dict get $amp top] + [u 1.5]}]
+set switch_y [expr {$row_bottom - [dict get $switch vss]}]
+set ring_top 0
+foreach width {0.84 0.42} {
+    lassign [dict get $nsw($width) ring] - ry1 - ry2
+    set ring_top [expr {max($ring_top, $ry2 - $ry1)}]
+}
+set nsw_top [expr {$row_bottom + $ring_top}]
+set row_top [expr {max($switch_y + [dict get $switch vdd], $nsw_top)}]
+set channel_y0 [expr {$row_top + [u 1.2]}]
+set channel_top [expr {$channel_y0 + ([llength $main_tracks] - 1) * $track_pitch}]
+set array_y [expr {$channel_top + [u 1.2]}]
+getcell hosic_capacitors child 0 0 parent 0 $array_y
+
+# Connections into the main channel
+set connections {}
+foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] {
+    set i 0
+    foreach {name a b en enb} $switches {
+        set ox [expr {$sign * ($switch_first - $i * $switch_pitch)}]
+        getcell hosic_switch {*}[expr {$orient eq "0" ? "" : $orient}] child 0 0 parent $ox $switch_y
+        foreach role {A B EN ENB} net [list $a $b $en $enb] {
+            lassign [dict get $switch $role] px py
+            lassign [place_point $orient $ox $switch_y $px $py] px py
+            lappend connections [list $net $px $py m4]
+        }
+        incr i
+    }
+
+    # Rails of the gates, whole along the row and tied beyond the outermost gate
+    set inner [expr {$sign * ($switch_first + [dict get $switch x2])}]
+    set outer [expr {$sign * ($switch_last + [dict get $switch x1])}]
+    foreach rail {vss vdd} net {VSS VDD} step {0.8 1.6} {
+        set y [expr {$switch_y + [dict get $switch $rail]}]
+        set tie [expr {$outer - $sign * [u $step]}]
+        hwire m1 $y $inner $tie 46
+        stack $tie $y 1 4
+        lappend connections [list $net $tie $y m4]
+    }
+
+    foreach place $nsw_places {
+        lassign $place name width d g s ox
+        set ox [expr {$sign * $ox}]
+        set pins $nsw($width)
+        lassign [dict get $pins ring] - - - ry2
+        set oy [expr {$nsw_top - $ry2}]
+        getcell hosic_nsw_[string map {. p} $width] {*}[expr {$orient eq "0" ? "" : $orient}] \
+            child 0 0 parent $ox $oy
+        foreach role {D G S} net [list $d $g $s] {
+            lassign [dict get $pins $role] px py
+            lassign [place_point $orient $ox $oy $px $py] px py
+            stack $px $py 2 4
+            lappend connections [list [half_net $net $half] $px $py m4]
+        }
+    }
+
+    # Trunks from the amplifier channel through the corridor
+    dict for {net x} $trunk_x {
+        set amp_net [expr {$net eq "gp" ? "IN" : $net}]
+        set x [expr {$sign * $x}]
+        set y [dict get $amp tracks $amp_net]
+        via 3 $x $y
+        lappend connections [list [expr {$net eq "gp" ? "g$half" : $net}] $x $y m4]
+    }
+
+    # Summing switch rail, tied to the VSS trunk
+    set x [expr {$sign * [dict get $trunk_x VSS]}]
+    hwire m1 $nsw_top $x [expr {-$x}] 46
+    stack $x $nsw_top 1 4
+}
+
+# Tie switch between the halves
+set pins $nsw(0.84)
+lassign [dict get $pins ring] - - - ry2
+set oy [expr {$nsw_top - $ry2}]
+getcell hosic_nsw_0p84 child 0 0 parent $tie_x $oy
+foreach role {D G S} net {tp TIE_EN tn} {
+    lassign [dict get $pins $role] px py
+    lassign [place_point 0 $tie_x $oy $px $py] px py
+    stack $px $py 2 4
+    lappend connections [list $net $px $py m4]
+}
+
+# Capacitor exits from above
+foreach exit $exits {
+    lassign $exit net x
+    lappend connections [list $net $x $array_y m2]
+}
+
+set main [route_channel $channel_y0 $main_tracks $connections [dict create M_ENB [list 0 [u 2]]]]
+set main_span $::track_span
+
+# Port labels on m3
+proc port_label {name x y} {
+    rect m3 $x [expr {$y - 34}] [expr {$x + 200}] [expr {$y + 34}]
+    box values $x [expr {$y - 34}] [expr {$x + 200}] [expr {$y + 34}]
+    label $name c m3
+}
+
+foreach net $main_tracks {
+    if {[regexp {^[A-Z]} $net]} {
+        port_label $net [lindex [dict get $main_span $net] 0] [dict get $main $net]
+    }
+}
+foreach net {VBN VBNC VBPC} {
+    port_label $net [u -0.6] [dict get $amp tracks $net]
+}
+lassign [dict get $amp span OUT] x1 x2
+port_label AOUTP $x1 [dict get $amp tracks OUT]
+port_label AOUTN [expr {-$x1 - 200}] [dict get $amp tracks OUT]
+
+# Write the layout
+load $top_cell
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "hosic_integrator: %.2f by %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+gds write $gds_file
+puts "wrote $gds_file"
+quit -noprompt

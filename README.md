@@ -63,8 +63,8 @@ The rows not met yet, and the parts not built yet, are listed in
 
 ## Set-up and use
 
-HOSIC needs the tools of this kind of machine: ngspice 45, xschem, Tcl with
-tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the
+HOSIC needs the tools of this kind of machine: ngspice 45, xschem, Magic,
+Tcl with tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the
 project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
@@ -78,8 +78,10 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs the Debian packages that the scripts use and runs
 `make test`. Other targets: `make pilot` (the ten-cycle pilot),
-`make switch-ron` (the switch on-resistance sweep) and `make unit` (the
-tcltest suites alone).
+`make switch-ron` (the switch on-resistance sweep), `make unit` (the
+tcltest suites alone), `make layout` (draws the integrator core with Magic
+into `build/gds/hosic_integrator.gds`) and `make layout-plot` (redraws
+`doc/plots/hosic_integrator_layout.png` with KLayout).
 
 ## Ports of hosic_adc
 
@@ -109,6 +111,7 @@ cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
 | `spice/` | hosic_integrator, hosic_logic and hosic_adc |
 | `benches/` | ngspice testbenches and the linearity command |
 | `tools/` | code reconstruction and loop-gain scripts (Tcl) |
-| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `layout/` | the Magic script that draws hosic_integrator, and the KLayout script of its picture |
+| `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `tests/` | tcltest suites, `cases/` (inputs written here) and `faults/` |
-| `doc/` | design review table, design notes, run records |
+| `doc/` | design review table, design notes, run records, plots |
