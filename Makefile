@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 $(LAYOUT): layout/hosic_integrator.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) layout/hosic_integrator.tcl < /dev/null > build/gds/hosic_integrator.log 2>&1 || true
-	@grep -E '^(hosic_integrator:|wrote)' build/gds/hosic_integrator.log || true
+	@grep '^layout:' build/gds/hosic_integrator.log || true
 	@test -f $@ || (tail -20 build/gds/hosic_integrator.log; exit 1)
 
 # Picture of the drawn core for the documents

@@ -180,3 +180,12 @@ Undrawn blocks in the drawn-core row
    it on the schematic because those blocks are not drawn. The row now runs
    on core_loops.sp, where bench currents into the kit devices of hosic_bias
    set the bias and 48 fF a side stands for the two comparator inputs.
+
+Summing nodes of the two halves side by side
+   The first track order ran tp, tn, sp, sn, gp and gn next to each other,
+   in the main channel and in the array gaps, and extraction gave 8 to 14 fF
+   between the halves on each pair. A differential signal sees twice that,
+   so the differential loop crossed over at 12.3 to 13.9 MHz against the
+   12 MHz budget (20.8 MHz on the schematic at tt). The N nets now run below
+   a VSS track and the P nets above it, with the summing-side nodes farthest
+   from it, and the crossover is 14.3 to 15.9 MHz.

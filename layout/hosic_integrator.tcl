@@ -517,6 +517,27 @@ set plates {
     cm {imp omap imp ombp imn oman imn ombn}
 }
 
+# Order of the tracks in a gap
+proc track_rank {key} {
+    set net [lindex [split $key :] 0]
+    if {$net eq "VSS"} {
+        return 2
+    }
+    set sensitive [regexp {^(s|g|t|y3|im)[pn]$} $net]
+    if {[string index $net end] eq "n"} {
+        return [expr {$sensitive ? 0 : 1}]
+    }
+    return [expr {$sensitive ? 4 : 3}]
+}
+
+proc compare_tracks {a b} {
+    set order [expr {[track_rank $a] - [track_rank $b]}]
+    if {$order != 0} {
+        return $order
+    }
+    string compare $a $b
+}
+
 proc cap_array {} {
     global quads plates unit_side
     set track_step [u 0.5]
@@ -623,15 +644,18 @@ proc cap_array {} {
         }
     }
 
-    # Tracks of each gap, centred between the slots
-    # In the centre gap both sides arrive at the same heights, so the left tracks come first.
-    set center {}
-    foreach side {L VSS R} {
-        foreach key [dict get $gap_keys 3] {
-            if {[lindex [split $key :] end] eq $side} {lappend center $key}
+    # Tracks of each gap, centred between the slots: N nets, VSS, then P nets, with the
+    # nodes of the summing side at the far ends, so that no two halves' nodes run side by side.
+    # In the centre gap both columns arrive at the same heights, so its left tracks come first.
+    dict for {gap keys} $gap_keys {
+        if {$gap == 3} {
+            set left [lsort -command compare_tracks [lsearch -all -inline $keys *:L]]
+            set right [lsort -decreasing -command compare_tracks [lsearch -all -inline $keys *:R]]
+            dict set gap_keys $gap [list {*}$left VSS {*}$right]
+        } else {
+            dict set gap_keys $gap [lsort -command compare_tracks $keys]
         }
     }
-    dict set gap_keys 3 $center
     set exits {}
     dict for {gap keys} $gap_keys {
         set xg [expr {($gap - 3) * $px}]
@@ -740,12 +764,13 @@ set nswitches {
 }
 
 # Main channel tracks from the switch row up to the capacitors
-# The summing nodes run farthest from the phase lines, beyond VSS.
+# The gates of the summing-node switches take the lowest tracks, so their stubs are short, and the
+# summing nodes of the two halves run on either side of VSS, away from the phase lines.
 set main_tracks {
-    M_ENB M_EN TIE_ENB TIE_EN I1_EN I1_ENB C1_EN C1_ENB DP_EN DP_ENB DZ_EN DZ_ENB DN_EN DN_ENB
-    MO_EN MO_ENB CMR_EN CMR_ENB RE_EN RE_ENB R_EN R_ENB P2_EN P2_ENB
-    VDD VREFP VREFN VCM VINP VINN VOUTP VOUTN VSUM VSS
-    x2p x2n x3p x3n omap oman ombp ombn bp bn y3p y3n imp imn tp tn sp sn gp gn
+    M_EN TIE_ENB TIE_EN P2_ENB P2_EN R_ENB R_EN CMR_EN CMR_ENB RE_EN RE_ENB MO_EN MO_ENB
+    I1_EN I1_ENB C1_EN C1_ENB DP_EN DP_ENB DZ_EN DZ_ENB DN_EN DN_ENB M_ENB
+    VDD VREFP VREFN VCM VINP VINN VOUTP VOUTN
+    x2n x3n oman ombn bn y3n imn tn sn gn VSS gp sp tp imp y3p bp ombp omap x3p x2p VSUM
 }
 
 # Net of a summing switch terminal in one half
@@ -758,10 +783,12 @@ proc half_net {net half} {
 
 # Cells
 set top_cell hosic_integrator
+puts "layout: switch and transistor cells"
 set switch [switch_cell]
 foreach width {0.84 0.42} {
     set nsw($width) [mos_cell hosic_nsw_[string map {. p} $width] nfet_01v8_lvt $width 0.15 1]
 }
+puts "layout: capacitor array"
 set exits [cap_array]
 
 # Extent of a cell in x, pins and ring included
@@ -792,6 +819,7 @@ set switch_first [expr {$corridor_left - [u 0.6] - [dict get $switch x2]}]
 set switch_last [expr {$switch_first - ([llength $switches_p] / 5 - 1) * $switch_pitch}]
 
 # Amplifier halves, with the trunk corridor kept clear
+puts "layout: amplifier halves"
 set amp [amp_half [list $corridor_left $corridor_right] \
     [dict create IN [dict get $trunk_x gp] VDD [dict get $trunk_x VDD] VSS [dict get $trunk_x VSS]]]
 load $top_cell
@@ -889,6 +917,7 @@ foreach exit $exits {
     lappend connections [list $net $x $array_y m2]
 }
 
+puts "layout: main channel"
 set main [route_channel $channel_y0 $main_tracks $connections [dict create M_ENB [list 0 [u 2]]]]
 set main_span $::track_span
 
@@ -915,7 +944,7 @@ port_label AOUTN [expr {-$x1 - 200}] [dict get $amp tracks OUT]
 load $top_cell
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "hosic_integrator: %.2f by %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+puts [format "layout: hosic_integrator is %.2f by %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 gds write $gds_file
-puts "wrote $gds_file"
+puts "layout: wrote $gds_file"
 quit -noprompt
