@@ -498,10 +498,11 @@ proc amp_half {keepout trunks} {
     return [dict create tracks $tracks span $::track_span top [expr {$y_upper + max($top + [u 0.4], $cap_top)}]]
 }
 
-# Capacitor array: 6 by 6 units of both halves with a ring of dummies, mirrored about x = 0
-# Each quad of one kind sits at rows r, 7 - r and columns c, 7 - c: P at (r, c) and
-# (7 - r, 7 - c), N at the mirror places, so every group has its centroid at the centre.
-# Row pair, column pair and kind of each quad; rows count from the bottom
+# Capacitor array: units of both halves with a ring of dummies, mirrored about x = 0
+# With R rows and C columns of slots, dummies included, each quad of one kind sits at rows
+# r, R - 1 - r and columns c, C - 1 - c: P at (r, c) and (R - 1 - r, C - 1 - c), N at the
+# mirror places, so every group has its centroid at the centre.
+# Row pair, column pair and kind of each quad; rows count from the bottom, from 1
 set quads {
     1 1 c1a   2 1 c1b   3 1 cm
     1 2 c2a   2 2 c2b   3 2 cha
@@ -541,6 +542,13 @@ proc compare_tracks {a b} {
 proc cap_array {} {
     global quads plates unit_side
     set track_step [u 0.5]
+    set rows 0
+    set cols 0
+    foreach {rp cp name} $quads {
+        set rows [expr {max($rows, 2 * $rp + 2)}]
+        set cols [expr {max($cols, 2 * $cp + 2)}]
+    }
+    set mid [expr {$cols / 2}]
 
     # Unit cells, one a size
     set sizes {}
@@ -553,8 +561,8 @@ proc cap_array {} {
     }
 
     # Fill the slots: dummies, then the quads
-    for {set r 0} {$r < 8} {incr r} {
-        for {set c 0} {$c < 8} {incr c} {
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
             dict set slot $r,$c [list dummy VSS VSS]
         }
     }
@@ -567,8 +575,8 @@ proc cap_array {} {
             lassign $nets tp1 bp1 tn1 bn1
             lassign $nets tp2 bp2 tn2 bn2
         }
-        set r2 [expr {7 - $rp}]
-        set c2 [expr {7 - $cp}]
+        set r2 [expr {$rows - 1 - $rp}]
+        set c2 [expr {$cols - 1 - $cp}]
         dict set slot $rp,$cp [list $kind $tp1 $bp1]
         dict set slot $r2,$c2 [list $kind $tp2 $bp2]
         dict set slot $rp,$c2 [list $kind $tn1 $bn1]
@@ -587,10 +595,10 @@ proc cap_array {} {
     # Stubs: the top plate leaves towards the cap side, the bottom strip towards its own side.
     # Units right of the axis are mirrored, so the centre gap takes bottom plates from both sides.
     set stubs {}
-    for {set r 0} {$r < 8} {incr r} {
-        for {set c 0} {$c < 8} {incr c} {
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
             lassign [dict get $slot $r,$c] kind top bottom
-            set mirrored [expr {$c >= 4}]
+            set mirrored [expr {$c >= $mid}]
             set top_gap [expr {$mirrored ? $c : $c - 1}]
             set bottom_gap [expr {$mirrored ? $c - 1 : $c}]
             set side [expr {$mirrored ? "R" : "L"}]
@@ -605,7 +613,7 @@ proc cap_array {} {
     set gap_keys {}
     foreach stub $stubs {
         lassign $stub r c plate gap key
-        if {$gap < 0 || $gap > 6} {
+        if {$gap < 0 || $gap > $cols - 2} {
             error "stub of $r,$c leaves the array"
         }
         if {![dict exists $gap_keys $gap] || $key ni [dict get $gap_keys $gap]} {
@@ -623,15 +631,15 @@ proc cap_array {} {
     set bottom [u 1.0]
 
     load hosic_capacitors
-    for {set r 0} {$r < 8} {incr r} {
-        for {set c 0} {$c < 8} {incr c} {
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
             lassign [dict get $slot $r,$c] kind
             set cell [dict get $cell_of $kind]
             lassign [dict get $sizes $cell outline] x1 y1 x2 y2
-            set xc [expr {($c * 2 - 7) * $px / 2}]
+            set xc [expr {($c * 2 - $cols + 1) * $px / 2}]
             set yc [expr {$bottom + $r * $py + $py / 2}]
             set oy [expr {$yc - ($y1 + $y2) / 2}]
-            if {$c >= 4} {
+            if {$c >= $mid} {
                 set ox [expr {$xc + ($x1 + $x2) / 2}]
                 getcell $cell h child 0 0 parent $ox $oy
                 set orient h
@@ -648,7 +656,7 @@ proc cap_array {} {
     # nodes of the summing side at the far ends, so that no two halves' nodes run side by side.
     # In the centre gap both columns arrive at the same heights, so its left tracks come first.
     dict for {gap keys} $gap_keys {
-        if {$gap == 3} {
+        if {$gap == $mid - 1} {
             set left [lsort -command compare_tracks [lsearch -all -inline $keys *:L]]
             set right [lsort -decreasing -command compare_tracks [lsearch -all -inline $keys *:R]]
             dict set gap_keys $gap [list {*}$left VSS {*}$right]
@@ -658,7 +666,7 @@ proc cap_array {} {
     }
     set exits {}
     dict for {gap keys} $gap_keys {
-        set xg [expr {($gap - 3) * $px}]
+        set xg [expr {($gap - $mid + 1) * $px}]
         set n [llength $keys]
         set i 0
         foreach key $keys {
