@@ -1,7 +1,7 @@
 # HOSIC integrator core layout
 
-# Amplifier half: model, total width, length, fingers, multiplier, drain gate source, row
-# Drain and source pins of a device may be given in either order, since LVS permutes them.
+# List the amplifier half: model, total width, length, fingers, multiplier, drain gate source, row
+# Drain and source may be given in either order, since LVS permutes them.
 set amp_devices {
     M7  pfet_01v8_lvt 24   0.75 4 1 mirror_a    mirror_gate VDD         top
     M5  pfet_01v8_lvt 24   0.75 4 1 mirror_gate VBPC        mirror_a    top
@@ -15,7 +15,7 @@ set amp_devices {
     M10 nfet_01v8     2    1    1 6 OUT         VBN         VSS         bottom
 }
 
-# Amplifier half: nulling resistor (width, length, ends) and Miller capacitor (side, plates)
+# List its nulling resistor (width, length, ends) and Miller capacitor units (side, plates)
 set amp_resistors {
     R1 0.35 13 zero stage1
 }
@@ -23,10 +23,10 @@ set amp_capacitors {
     C1 12.1 zero OUT
 }
 
-# Integrator capacitor units: side in um for each kind
+# Size the integrator's capacitor units, side in um
 set unit_side {c1 5.97 c2 5.97 c3 5.97 ch 6.92 cm 3.39 dummy 5.97}
 
-# Output
+# Clear the output
 set root [pwd]
 set work $root/build/layout
 set gds_file $root/build/gds/hosic_integrator.gds
@@ -36,7 +36,7 @@ cd $work
 snap internal
 drc off
 
-# Geometry helpers, in internal units of 5 nm
+# Convert um to internal units of 5 nm
 proc u {um} {
     expr {int(round($um * 200.0))}
 }
@@ -46,8 +46,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Vias centred on a point, with the enclosures of the kit's own via procs
-# Pads suit horizontal m1 and m3 and vertical m2 and m4.
+# Draw a via centred on a point, with the enclosures of the kit's via procs
+# Its pads suit horizontal m1 and m3 and vertical m2 and m4.
 proc via {level x y} {
     switch $level {
         1 {
@@ -69,7 +69,7 @@ proc via {level x y} {
 }
 
 # Stack vias from one metal to another
-# A passing m3 pad is 0.42 by 0.6 um, for the 0.24 um2 minimum area.
+# A passing m3 pad is 0.42 by 0.6 um, for the 0.24 um2 minimum area of met3.6.
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         via $level $x $y
@@ -79,7 +79,7 @@ proc stack {x y from to} {
     }
 }
 
-# Wires of a given width along one axis
+# Draw wires along one axis
 proc vwire {layer x y1 y2 width} {
     set half [expr {$width / 2}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
@@ -90,7 +90,7 @@ proc hwire {layer y x1 x2 width} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-# Bounding box of one layer inside a window of the edit cell
+# Measure one layer inside a window of the edit cell
 proc measure {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     select clear
@@ -100,7 +100,7 @@ proc measure {layer x1 y1 x2 y2} {
     return $bbox
 }
 
-# Point of a placed instance: orientation 0 or h (mirror x), v (mirror y), r90, hv
+# Map a cell point into its parent: orientation 0, h (mirror x), v (mirror y), hv or 90
 proc place_point {orient ox oy x y} {
     switch $orient {
         0 {list [expr {$ox + $x}] [expr {$oy + $y}]}
@@ -123,8 +123,8 @@ proc place {cell orient x y} {
     }
 }
 
-# Transistor cell: gate bar above the fingers, source bar across them, drain bar below
-# Pins are points of the cell, and every route leaves them towards +y.
+# Draw a transistor cell: gate bar above the fingers, source bar across them, drain bar below
+# Pins are m2 points of the cell, and every route leaves them towards +y.
 proc mos_cell {name model finger_w l fingers} {
     load $name
     box values 0 0 0 0
@@ -139,7 +139,7 @@ proc mos_cell {name model finger_w l fingers} {
     sky130::sky130_fd_pr__${model}_draw $params
     lassign [property FIXED_BBOX] bx1 by1 bx2 by2
 
-    # Strip and gate contact positions
+    # Find the strips and gate contacts
     set pitch [u [expr {$l + 0.29}]]
     set x0 [expr {-$fingers * $pitch / 2}]
     set clear [expr {$by2 - 60}]
@@ -150,14 +150,14 @@ proc mos_cell {name model finger_w l fingers} {
     set half_pad [expr {($gx2 - $gx1) / 2}]
     set x_last [expr {$x0 + $fingers * $pitch}]
 
-    # Gate bar, extended to its pin
+    # Join the gates, out to the pin
     set xg [expr {$x0 + 150}]
     set yg [expr {($gy1 + $gy2) / 2}]
     set gate_end [expr {max($xg + 36, $xg0 + ($fingers - 1) * $pitch + $half_pad)}]
     rect m1 $gx1 $gy1 $gate_end $gy2
     via 1 $xg $yg
 
-    # Source bar on m2 over the even strips
+    # Join the even strips on m2
     set ys [expr {($sy1 + $sy2) / 2}]
     for {set k 0} {$k <= $fingers} {incr k 2} {
         via 1 [expr {$x0 + $k * $pitch}] $ys
@@ -165,7 +165,7 @@ proc mos_cell {name model finger_w l fingers} {
     set last_source [expr {$x0 + 2 * ($fingers / 2) * $pitch}]
     rect m2 [expr {$x0 - 26}] [expr {$ys - 26}] [expr {$last_source + 26}] [expr {$ys + 26}]
 
-    # Drain bar on m1 below the odd strips
+    # Join the odd strips on m1 below
     set xd [expr {max($x_last + 100, $x0 + 300)}]
     set yd [expr {$sy1 - 54}]
     for {set k 1} {$k <= $fingers} {incr k 2} {
@@ -180,8 +180,8 @@ proc mos_cell {name model finger_w l fingers} {
         ring [list $bx1 $by1 $bx2 $by2] span [list $x0 $xd]]
 }
 
-# Transmission gate half: four fingers, A A B B A on the strips, gate contacts alternating
-# below (fingers 0 and 2) and above (fingers 1 and 3)
+# Draw a transmission gate half: four fingers on strips A A B B A, gate contacts below
+# fingers 0 and 2 and above fingers 1 and 3
 proc tg_half {name model finger_w rail} {
     load $name
     box values 0 0 0 0
@@ -206,7 +206,7 @@ proc tg_half {name model finger_w rail} {
         upper [list $uy1 $uy2] half_pad [expr {($px2 - $px1) / 2}] ring [list $bx1 $by1 $bx2 $by2]]
 }
 
-# Switch cell: NMOS half below, PMOS half above, pins as m4 pads
+# Draw the switch cell: NMOS half below, PMOS half above, pins as m4 pads
 proc switch_cell {} {
     set n [tg_half hosic_switch_n nfet_01v8_lvt 1 gb]
     set p [tg_half hosic_switch_p pfet_01v8_lvt 1.5 gt]
@@ -221,7 +221,7 @@ proc switch_cell {} {
     getcell hosic_switch_n child 0 0 parent 0 0
     getcell hosic_switch_p child 0 0 parent 0 $dy
 
-    # Strip bars: A on strips 0, 1 and 4, B on strips 2 and 3
+    # Join A on strips 0, 1 and 4 and B on strips 2 and 3
     lassign [dict get $n strip] nsy1 nsy2
     lassign [dict get $p strip] psy1 psy2
     set ya_n [expr {$nsy2 - 36}]
@@ -235,7 +235,7 @@ proc switch_cell {} {
         hwire m2 $yb [expr {$x0 + 2 * $pitch - 26}] [expr {$x0 + 3 * $pitch + 26}] 76
     }
 
-    # A and B joined on m3
+    # Join the halves' A and B on m3
     set xa [expr {$x0 + 56}]
     set xb [expr {$x0 + 366}]
     foreach {x y1 y2} [list $xa $ya_n $ya_p $xb $yb_n $yb_p] {
@@ -244,7 +244,7 @@ proc switch_cell {} {
         vwire m3 $x $y1 $y2 60
     }
 
-    # EN: NMOS upper contacts to PMOS lower contacts
+    # Join EN: NMOS upper contacts to PMOS lower contacts
     lassign [dict get $n upper] nuy1 nuy2
     lassign [dict get $p lower] ply1 ply2
     set ply1 [expr {$ply1 + $dy}]
@@ -256,7 +256,7 @@ proc switch_cell {} {
     set yen [expr {($nby2 + $dy + $pby1) / 2}]
     stack $xen $yen 1 4
 
-    # ENB: NMOS lower contacts to PMOS upper contacts, round the left side on m2
+    # Join ENB: NMOS lower contacts to PMOS upper contacts, round the left on m2
     lassign [dict get $n lower] nly1 nly2
     lassign [dict get $p upper] puy1 puy2
     set puy1 [expr {$puy1 + $dy}]
@@ -271,7 +271,7 @@ proc switch_cell {} {
     vwire m2 $xl $yl_n $yl_p 52
     stack $xl $yl_p 2 4
 
-    # Pads for the routes above
+    # Add the pads of the routes
     via 3 $xa $ya_p
     via 3 $xb $yb_p
     save hosic_switch
@@ -280,7 +280,7 @@ proc switch_cell {} {
         vss $nby1 vdd [expr {$dy + $pby2}] x1 $bx1 x2 $bx2]
 }
 
-# MIM unit: top plate on m4 over the cap, bottom plate brought up to an m4 strip on the right
+# Draw a MIM unit: top plate on m4 over the cap, bottom plate up to an m4 strip on the right
 proc cap_cell {name side} {
     load $name
     box values 0 0 0 0
@@ -297,7 +297,7 @@ proc cap_cell {name side} {
     return [dict create top $top bottom $bottom outline $outline]
 }
 
-# Poly resistor, drawn along y with its contacts at both ends
+# Draw the poly resistor along y, with m2 pins at both ends
 proc resistor_cell {name w l} {
     load $name
     box values 0 0 0 0
@@ -317,7 +317,7 @@ proc resistor_cell {name w l} {
     return [dict create P [list 0 $yu] M [list 0 $yl] ring [list $bx1 $by1 $bx2 $by2]]
 }
 
-# Channel of m3 tracks, one a net, in the order given from y0 upwards
+# Route a channel of m3 tracks, one a net, in the order given from y0 upwards
 # A connection is {net x y layer}: a vertical stub on m2 or m4 from (x, y) to the track.
 set track_pitch [u 0.7]
 
@@ -353,8 +353,8 @@ proc route_channel {y0 order connections {extra {}}} {
     return $track
 }
 
-# Row of cells placed leftwards from x_start, skipping a keep-out interval
-# An item is {cell orient left right}, with left and right its extent in cell x.
+# Place a row of cells leftwards from x_start, around a keep-out interval
+# An item is {cell orient left right yoff}: left and right are its extent in cell x.
 proc place_row {items x_start y keepout gap} {
     lassign $keepout k1 k2
     set x $x_start
@@ -372,7 +372,7 @@ proc place_row {items x_start y keepout gap} {
     return $origins
 }
 
-# Amplifier half, drawn left of x = 0 so that its mirror image is the N half
+# Draw the amplifier half left of x = 0, so that its mirror image is the N half
 # PMOS devices and the Miller capacitor face the channel from above, NMOS devices and the
 # resistor from below. The trunks to the main channel pass through the keep-out.
 proc amp_half {keepout trunks} {
@@ -422,7 +422,7 @@ proc amp_half {keepout trunks} {
         lappend nets $a $b
     }
 
-    # Tracks: VSS nearest the NMOS row, VDD nearest the PMOS row
+    # Order the tracks: VSS nearest the NMOS row, VDD nearest the PMOS row
     set order [list VSS {*}[lsort -unique [lsearch -all -inline -not -regexp $nets {^VDD$|^VSS$}]] VDD]
     set y0 [u 0.9]
     set y_upper [expr {$y0 + ([llength $order] - 1) * $::track_pitch + [u 0.9]}]
@@ -431,7 +431,7 @@ proc amp_half {keepout trunks} {
     set lower_origins [place_row $lower [u -2] 0 {1 1} $gap]
     set upper_origins [place_row $upper [u -2] $y_upper $keepout $gap]
 
-    # Stubs of the pins
+    # Collect the pins
     set connections {}
     set rail_lower [u -1.0]
     set rail_upper [u -1.0]
@@ -466,7 +466,7 @@ proc amp_half {keepout trunks} {
         }
     }
 
-    # Body rails along the rings facing the channel, tied near the axis
+    # Join the rings facing the channel, tied near the axis
     set tie [u -1.0]
     hwire m1 0 $rail_lower $tie 46
     via 1 $tie 0
@@ -475,7 +475,7 @@ proc amp_half {keepout trunks} {
     stack $tie $y_upper 1 4
     lappend connections [list VDD $tie $y_upper m4]
 
-    # One n-well over the PMOS row, joined with the mirror image at x = 0
+    # Cover the PMOS row with one n-well, joined to its mirror image at x = 0
     set top 0
     set cap_top 0
     foreach device $upper_devices {
@@ -498,18 +498,18 @@ proc amp_half {keepout trunks} {
     return [dict create tracks $tracks span $::track_span top [expr {$y_upper + max($top + [u 0.4], $cap_top)}]]
 }
 
-# Capacitor array: units of both halves with a ring of dummies, mirrored about x = 0
+# Draw the capacitor array: units of both halves with a ring of dummies, mirrored about x = 0
 # With R rows and C columns of slots, dummies included, each quad of one kind sits at rows
 # r, R - 1 - r and columns c, C - 1 - c: P at (r, c) and (R - 1 - r, C - 1 - c), N at the
 # mirror places, so every group has its centroid at the centre.
-# Row pair, column pair and kind of each quad; rows count from the bottom, from 1
+# List row pair, column pair and kind of each quad, rows from the bottom, from 1
 set quads {
     1 1 c1a   2 1 c1b   3 1 cm
     1 2 c2a   2 2 c2b   3 2 cha
     1 3 c3a   2 3 c3b   3 3 chb
 }
 
-# Plates of each kind and half: top plate (m4) first, as the MIM is written
+# Name the plates of each kind and half: top plate (m4) first, as the MIM is written
 set plates {
     c1 {bp tp bn tn}
     c2 {sp x2p sn x2n}
@@ -518,7 +518,7 @@ set plates {
     cm {imp omap imp ombp imn oman imn ombn}
 }
 
-# Order of the tracks in a gap
+# Order the tracks in a gap
 proc track_rank {key} {
     set net [lindex [split $key :] 0]
     if {$net eq "VSS"} {
@@ -550,7 +550,7 @@ proc cap_array {} {
     }
     set mid [expr {$cols / 2}]
 
-    # Unit cells, one a size
+    # Draw one unit cell a size
     set sizes {}
     dict for {kind side} $unit_side {
         set cell hosic_cap_[string map {. p} $side]
@@ -583,7 +583,7 @@ proc cap_array {} {
         dict set slot $r2,$cp [list $kind $tn2 $bn2]
     }
 
-    # Slot pitch from the largest unit and the widest gap
+    # Size the slots from the largest unit and the widest gap
     set width 0
     set height 0
     dict for {cell geometry} $sizes {
@@ -592,7 +592,7 @@ proc cap_array {} {
         set height [expr {max($height, $y2 - $y1)}]
     }
 
-    # Stubs: the top plate leaves towards the cap side, the bottom strip towards its own side.
+    # Send each top plate towards the cap side and each bottom strip towards its own side
     # Units right of the axis are mirrored, so the centre gap takes bottom plates from both sides.
     set stubs {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -624,7 +624,7 @@ proc cap_array {} {
     dict for {gap keys} $gap_keys {
         set most [expr {max($most, [llength $keys])}]
     }
-    # Via pads keep 1.34 um from every other cap (capm.11)
+    # Keep via pads 1.34 um from every other cap (capm.11)
     set gap_width [expr {($most - 1) * $track_step + [u 2.8]}]
     set px [expr {$width + $gap_width}]
     set py [expr {$height + [u 1.2]}]
@@ -652,7 +652,7 @@ proc cap_array {} {
         }
     }
 
-    # Tracks of each gap, centred between the slots: N nets, VSS, then P nets, with the
+    # Order each gap's tracks, centred between the slots: N nets, VSS, then P nets, with the
     # nodes of the summing side at the far ends, so that no two halves' nodes run side by side.
     # In the centre gap both columns arrive at the same heights, so its left tracks come first.
     dict for {gap keys} $gap_keys {
@@ -675,7 +675,7 @@ proc cap_array {} {
         }
     }
 
-    # Stubs on m4 from each plate to its track, then down to m2
+    # Route each plate on m4 to its track, then down to m2
     set offset [expr {$height / 4}]
     foreach stub $stubs {
         lassign $stub r c plate gap key
@@ -696,6 +696,8 @@ proc cap_array {} {
         set from [expr {$xt < $x1 ? $x1 + 40 : $x2 - 40}]
         hwire m4 $ys $from $xt 68
         stack $xt $ys 2 4
+
+        # Short each dummy's plates on m4
         if {$key eq "VSS"} {
             lassign [dict get $geometry top] t1 ty1 t2 ty2
             if {$orient eq "h"} {
@@ -722,7 +724,7 @@ proc cap_array {} {
     return $exits
 }
 
-# Transmission gates of each half, from the corridor outwards: name A B EN ENB
+# List the transmission gates of each half, from the corridor outwards: name A B EN ENB
 set switches_p {
     xshp   gp   VOUTP RE_EN  RE_ENB
     xc2op  x2p  VOUTP R_ENB  R_EN
@@ -756,7 +758,7 @@ set switches_n {
     xdnn   bn   VREFP DN_EN  DN_ENB
 }
 
-# Summing-node NMOS switches of the P half, from the axis outwards: name width drain gate source
+# List the summing-node NMOS switches of a half, from the axis outwards: name width drain gate source
 # The N half uses the same list with its own nets; the tie switch sits on the axis.
 set nswitches {
     xtied 0.42 t TIE_ENB t
@@ -771,7 +773,7 @@ set nswitches {
     xcmv  0.84 im CMR_EN VSUM
 }
 
-# Main channel tracks from the switch row up to the capacitors
+# Order the main channel from the switch row up to the capacitors
 # The gates of the summing-node switches take the lowest tracks, so their stubs are short, and the
 # summing nodes of the two halves run on either side of VSS, away from the phase lines.
 set main_tracks {
@@ -781,7 +783,7 @@ set main_tracks {
     x2n x3n oman ombn bn y3n imn tn sn gn VSS gp sp tp imp y3p bp ombp omap x3p x2p VSUM
 }
 
-# Net of a summing switch terminal in one half
+# Name a summing switch terminal's net in one half
 proc half_net {net half} {
     if {[regexp {^[a-z]} $net]} {
         return $net$half
@@ -789,7 +791,7 @@ proc half_net {net half} {
     return $net
 }
 
-# Cells
+# Draw the cells
 set top_cell hosic_integrator
 puts "layout: switch and transistor cells"
 set switch [switch_cell]
@@ -799,14 +801,14 @@ foreach width {0.84 0.42} {
 puts "layout: capacitor array"
 set exits [cap_array]
 
-# Extent of a cell in x, pins and ring included
+# Find a cell's extent in x, pins and ring included
 proc extent {pins} {
     lassign [dict get $pins ring] rx1 - rx2 -
     lassign [dict get $pins span] sx1 sx2
     list [expr {min($rx1 - 40, $sx1 - 42)}] [expr {max($rx2 + 40, $sx2 + 42)}]
 }
 
-# Switch row of the P half, leftwards from the tie switch on the axis
+# Lay out the P half's switch row, leftwards from the tie switch on the axis
 set gap [u 0.5]
 lassign [extent $nsw(0.84)] tie_left tie_right
 set tie_x [expr {-($tie_left + $tie_right) / 2}]
@@ -826,7 +828,7 @@ set switch_pitch [expr {[dict get $switch x2] - [dict get $switch x1]}]
 set switch_first [expr {$corridor_left - [u 0.6] - [dict get $switch x2]}]
 set switch_last [expr {$switch_first - ([llength $switches_p] / 5 - 1) * $switch_pitch}]
 
-# Amplifier halves, with the trunk corridor kept clear
+# Place the amplifier halves, with the trunk corridor kept clear
 puts "layout: amplifier halves"
 set amp [amp_half [list $corridor_left $corridor_right] \
     [dict create IN [dict get $trunk_x gp] VDD [dict get $trunk_x VDD] VSS [dict get $trunk_x VSS]]]
@@ -835,7 +837,7 @@ box values 0 0 0 0
 getcell hosic_amp_half child 0 0 parent 0 0
 getcell hosic_amp_half h child 0 0 parent 0 0
 
-# Rows above the amplifiers
+# Stack the rows above the amplifiers
 set row_bottom [expr {[dict get $amp top] + [u 1.5]}]
 set switch_y [expr {$row_bottom - [dict get $switch vss]}]
 set ring_top 0
@@ -850,7 +852,7 @@ set channel_top [expr {$channel_y0 + ([llength $main_tracks] - 1) * $track_pitch
 set array_y [expr {$channel_top + [u 1.2]}]
 getcell hosic_capacitors child 0 0 parent 0 $array_y
 
-# Connections into the main channel
+# Place the switch rows and collect their pins
 set connections {}
 foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] {
     set i 0
@@ -865,7 +867,7 @@ foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] 
         incr i
     }
 
-    # Rails of the gates, whole along the row and tied beyond the outermost gate
+    # Run the gates' rails along the row and tie them beyond the outermost gate
     set inner [expr {$sign * ($switch_first + [dict get $switch x2])}]
     set outer [expr {$sign * ($switch_last + [dict get $switch x1])}]
     foreach rail {vss vdd} net {VSS VDD} step {0.8 1.6} {
@@ -892,7 +894,7 @@ foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] 
         }
     }
 
-    # Trunks from the amplifier channel through the corridor
+    # Run the trunks from the amplifier channel through the corridor
     dict for {net x} $trunk_x {
         set amp_net [expr {$net eq "gp" ? "IN" : $net}]
         set x [expr {$sign * $x}]
@@ -901,13 +903,13 @@ foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] 
         lappend connections [list [expr {$net eq "gp" ? "g$half" : $net}] $x $y m4]
     }
 
-    # Summing switch rail, tied to the VSS trunk
+    # Tie the summing switches' rail to the VSS trunk
     set x [expr {$sign * [dict get $trunk_x VSS]}]
     hwire m1 $nsw_top $x [expr {-$x}] 46
     stack $x $nsw_top 1 4
 }
 
-# Tie switch between the halves
+# Place the tie switch between the halves
 set pins $nsw(0.84)
 lassign [dict get $pins ring] - - - ry2
 set oy [expr {$nsw_top - $ry2}]
@@ -919,7 +921,7 @@ foreach role {D G S} net {tp TIE_EN tn} {
     lappend connections [list $net $px $py m4]
 }
 
-# Capacitor exits from above
+# Bring the capacitor tracks in from above
 foreach exit $exits {
     lassign $exit net x
     lappend connections [list $net $x $array_y m2]
@@ -929,7 +931,7 @@ puts "layout: main channel"
 set main [route_channel $channel_y0 $main_tracks $connections [dict create M_ENB [list 0 [u 2]]]]
 set main_span $::track_span
 
-# Port labels on m3
+# Label the ports on m3
 proc port_label {name x y} {
     rect m3 $x [expr {$y - 34}] [expr {$x + 200}] [expr {$y + 34}]
     box values $x [expr {$y - 34}] [expr {$x + 200}] [expr {$y + 34}]
