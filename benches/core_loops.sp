@@ -6,13 +6,16 @@
 
 .include supplies.sp
 
-* Bias: 10 uA into the VBN diode pair, 5 uA (one VBN unit) into the VBNC diode and the VBPC replica
-ibn vdd vbn dc 10u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=2 m=2
+* Bias: 10 uA into the four VBN diode units behind their filter, 5 uA (two units) into the VBNC
+* diode and the VBPC replica
+ibn vdd diode dc 10u
+xbn diode diode 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19333 nrs=0.19333 sa=0 sb=0 sd=0 mult=4 m=4
+xrf vbn diode 0 sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
+xcf vbn 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=4 m=4
 ibnc vdd vbnc dc 5u
 xbnc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8_lvt L=4.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-xbpr replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xbpc vbpc replica 0 sky130_fd_pr__res_high_po W=0.35 L=65 mult=1 m=1
+xbpr replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1.75 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.16571 nrs=0.16571 sa=0 sb=0 sd=0 mult=1 m=1
+xbpc vbpc replica 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1
 ibpc vbpc 0 dc 5u
 
 * Phase levels on the enables, reset first; the others hold incremental mode with digit 0

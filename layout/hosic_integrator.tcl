@@ -1,26 +1,27 @@
 # HOSIC integrator core layout
 
-# List the amplifier half: model, total width, length, fingers, multiplier, drain gate source, row
+# List the amplifier half: model, total width, length, fingers, copies, drain gate source, row
 # Drain and source may be given in either order, since LVS permutes them.
 set amp_devices {
-    M7  pfet_01v8_lvt 24   0.75 4 1 mirror_a    mirror_gate VDD         top
-    M5  pfet_01v8_lvt 24   0.75 4 1 mirror_gate VBPC        mirror_a    top
-    M8  pfet_01v8_lvt 24   0.75 4 1 mirror_b    mirror_gate VDD         top
-    M6  pfet_01v8_lvt 24   0.75 4 1 stage1      VBPC        mirror_b    top
-    M9  pfet_01v8     40   0.35 8 1 OUT         stage1      VDD         top
-    M3  nfet_01v8_lvt 4    0.5  1 1 mirror_gate VBNC        cascode_a   bottom
-    M1  nfet_01v8_lvt 0.8  1    1 1 cascode_a   IN          VSS         bottom
-    M4  nfet_01v8     4    0.5  1 1 stage1      VBNC        cascode_b   bottom
-    M2  nfet_01v8     2    1    1 3 cascode_b   VBN         VSS         bottom
-    M10 nfet_01v8     2    1    1 6 OUT         VBN         VSS         bottom
+    M5  pfet_01v8_lvt 24   0.5  4 1  mirror_gate VBPC        mirror_a    top
+    M7  pfet_01v8_lvt 7    1    1 1  mirror_a    mirror_gate VDD         top
+    M8  pfet_01v8_lvt 7    1    1 1  mirror_b    mirror_gate VDD         top
+    M6  pfet_01v8_lvt 24   0.5  4 1  stage1      VBPC        mirror_b    top
+    M9  pfet_01v8     64   0.35 8 1  OUT         stage1      VDD         top
+    M1  nfet_01v8_lvt 48   1    4 1  cascode_a   IN          VSS         bottom
+    M3  nfet_01v8_lvt 6.4  0.5  1 1  mirror_gate VBNC        cascode_a   bottom
+    M4  nfet_01v8     6.4  0.5  1 1  stage1      VBNC        cascode_b   bottom
+    M2  nfet_01v8     1.5  4    1 8  cascode_b   VBN         VSS         bottom
+    M10 nfet_01v8     1.5  4    1 30 OUT         VBN         VSS         bottom
 }
 
-# List its nulling resistor (width, length, ends) and Miller capacitor units (side, plates)
+# List its nulling resistor (width, length, ends) and MIM capacitors (side, units, plates)
 set amp_resistors {
-    R1 0.35 13 zero stage1
+    R1 0.35 1.2 zero stage1
 }
 set amp_capacitors {
-    C1 12.1 zero OUT
+    C1 12.1 7 zero OUT
+    C2 12.1 3 OUT  VSS
 }
 
 # Size the integrator's capacitor units, side in um
@@ -125,7 +126,7 @@ proc place {cell orient x y} {
 
 # Draw a transistor cell: gate bar above the fingers, source bar across them, drain bar below
 # Pins are m2 points of the cell, and every route leaves them towards +y.
-proc mos_cell {name model finger_w l fingers} {
+proc mos_cell {name model finger_w l fingers {rail 1}} {
     load $name
     box values 0 0 0 0
     set params [sky130::sky130_fd_pr__${model}_defaults]
@@ -135,7 +136,7 @@ proc mos_cell {name model finger_w l fingers} {
     dict set params m 1
     dict set params topc 1
     dict set params botc 0
-    dict set params viagt 100
+    dict set params viagt [expr {$rail ? 100 : 0}]
     sky130::sky130_fd_pr__${model}_draw $params
     lassign [property FIXED_BBOX] bx1 by1 bx2 by2
 
@@ -178,6 +179,47 @@ proc mos_cell {name model finger_w l fingers} {
     save $name
     return [dict create G [list $xg $yg] S [list $x0 $ys] D [list $xd $yd] \
         ring [list $bx1 $by1 $bx2 $by2] span [list $x0 $xd]]
+}
+
+# Draw a transistor of many fingers as rows of at most 26 um, sharing their guard rings
+# Only the top row has its ring metal, so that the drain bar of a row above never meets it.
+# The rows' pins are joined on m3, and the cell's pins are those of the top row.
+proc mos_stack {name model finger_w l fingers} {
+    set pitch [expr {$l + 0.29}]
+    set rows 1
+    while {$fingers % $rows != 0 || $fingers / $rows * $pitch > 26} {
+        incr rows
+    }
+    set per_row [expr {$fingers / $rows}]
+    if {$rows == 1} {
+        return [mos_cell $name $model $finger_w $l $fingers]
+    }
+    set top [mos_cell ${name}_top $model $finger_w $l $per_row]
+    mos_cell ${name}_row $model $finger_w $l $per_row 0
+    lassign [dict get $top ring] rx1 ry1 rx2 ry2
+    set step [expr {$ry2 - $ry1}]
+
+    # Stack the rows
+    load $name
+    box values 0 0 0 0
+    for {set k 0} {$k < $rows} {incr k} {
+        set cell [expr {$k == $rows - 1 ? "${name}_top" : "${name}_row"}]
+        getcell $cell child 0 0 parent 0 [expr {$k * $step}]
+    }
+
+    # Join each pin down the rows
+    set lift [expr {($rows - 1) * $step}]
+    foreach role {G S D} {
+        lassign [dict get $top $role] x y
+        for {set k 0} {$k < $rows} {incr k} {
+            via 2 $x [expr {$y + $k * $step}]
+        }
+        vwire m3 $x $y [expr {$y + $lift}] 60
+        dict set top $role [list $x [expr {$y + $lift}]]
+    }
+    save $name
+    dict set top ring [list $rx1 $ry1 $rx2 [expr {$ry2 + $lift}]]
+    return $top
 }
 
 # Draw a transmission gate half: four fingers on strips A A B B A, gate contacts below
@@ -297,6 +339,31 @@ proc cap_cell {name side} {
     return [dict create top $top bottom $bottom outline $outline]
 }
 
+# Draw a column of MIM units joined by two m4 spines, with both pins at its foot
+# Columns keep 2 um apart in a row, for the 1.34 um of capm.11.
+proc cap_column {name side count} {
+    set unit [cap_cell ${name}_unit $side]
+    lassign [dict get $unit outline] ox1 oy1 ox2 oy2
+    lassign [dict get $unit top] tx1 ty1 tx2 ty2
+    lassign [dict get $unit bottom] sx1 sy1 sx2 sy2
+    set step [expr {$oy2 - $oy1 + [u 1.4]}]
+    set foot [expr {$oy1 - 100}]
+    set head [expr {($count - 1) * $step}]
+    load $name
+    box values 0 0 0 0
+    for {set k 0} {$k < $count} {incr k} {
+        getcell ${name}_unit child 0 0 parent 0 [expr {$k * $step}]
+    }
+
+    # Join the top plates and the bottom strips
+    set xt [expr {$tx1 + 140}]
+    vwire m4 $xt $foot [expr {$head + $ty1 + 100}] 200
+    rect m4 $sx1 $foot $sx2 [expr {$head + $sy1 + 100}]
+    save $name
+    return [dict create top [list $xt $foot] bottom [list [expr {($sx1 + $sx2) / 2}] $foot] \
+        outline [list $ox1 $foot $ox2 [expr {$head + $oy2}]]]
+}
+
 # Draw the poly resistor along y, with m2 pins at both ends
 proc resistor_cell {name w l} {
     load $name
@@ -388,7 +455,7 @@ proc amp_half {keepout trunks} {
         if {abs($finger_w * 200 - round($finger_w * 200)) > 1e-6} {
             error "$name finger width $finger_w um is off the 5 nm grid"
         }
-        set cell_pins [mos_cell $cell $model $finger_w $l [expr {$nf * $m}]]
+        set cell_pins [mos_stack $cell $model $finger_w $l [expr {$nf * $m}]]
         lassign [dict get $cell_pins ring] rx1 ry1 rx2 ry2
         lassign [dict get $cell_pins span] sx1 sx2
         set left [expr {min($rx1 - 40, $sx1 - 42)}]
@@ -413,12 +480,16 @@ proc amp_half {keepout trunks} {
         lappend lower_devices [list resistor $cell_pins [dict create P $a M $b] $ry1 $ry2]
         lappend nets $a $b
     }
-    foreach {name side a b} $amp_capacitors {
-        set cell hosic_amp_[string tolower $name]
-        set cell_pins [cap_cell $cell $side]
-        lassign [dict get $cell_pins outline] ox1 oy1 ox2 oy2
-        lappend upper [list $cell 0 $ox1 $ox2 [expr {-$oy1}]]
-        lappend upper_devices [list capacitor $cell_pins [dict create top $a bottom $b] $ox1 $ox2]
+    foreach {name side units a b} $amp_capacitors {
+        for {set k 0} {$k * 3 < $units} {incr k} {
+            set cell hosic_amp_[string tolower $name]_$k
+            set cell_pins [cap_column $cell $side [expr {min(3, $units - 3 * $k)}]]
+            lassign [dict get $cell_pins outline] ox1 oy1 ox2 oy2
+            set ox1 [expr {$ox1 - [u 0.6]}]
+            set ox2 [expr {$ox2 + [u 0.6]}]
+            lappend upper [list $cell 0 $ox1 $ox2 [expr {-$oy1}]]
+            lappend upper_devices [list capacitor $cell_pins [dict create top $a bottom $b] $ox1 $ox2]
+        }
         lappend nets $a $b
     }
 
@@ -454,8 +525,8 @@ proc amp_half {keepout trunks} {
         lassign $origin ox oy
         dict for {role net} $roles {
             if {$kind eq "capacitor"} {
-                lassign [dict get $cell_pins $role] x1 y1 x2 y2
-                lappend connections [list $net [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y1}] m4]
+                lassign [dict get $cell_pins $role] x y
+                lappend connections [list $net [expr {$ox + $x}] [expr {$oy + $y}] m4]
             } else {
                 lassign [dict get $cell_pins $role] x y
                 lassign [place_point v $ox $oy $x $y] px py
@@ -503,10 +574,12 @@ proc amp_half {keepout trunks} {
 # r, R - 1 - r and columns c, C - 1 - c: P at (r, c) and (R - 1 - r, C - 1 - c), N at the
 # mirror places, so every group has its centroid at the centre.
 # List row pair, column pair and kind of each quad, rows from the bottom, from 1
+# The one quad left over holds dummies.
 set quads {
-    1 1 c1a   2 1 c1b   3 1 cm
-    1 2 c2a   2 2 c2b   3 2 cha
-    1 3 c3a   2 3 c3b   3 3 chb
+    1 1 c1a   1 2 c2a   1 3 c3a
+    2 1 c1b   2 2 c2b   2 3 c3b
+              3 2 cha   3 3 chb
+    4 1 chc   4 2 chd   4 3 cm
 }
 
 # Name the plates of each kind and half: top plate (m4) first, as the MIM is written
