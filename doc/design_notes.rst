@@ -185,7 +185,20 @@ Summing nodes of the two halves side by side
    The first track order ran tp, tn, sp, sn, gp and gn next to each other,
    in the main channel and in the array gaps, and extraction gave 8 to 14 fF
    between the halves on each pair. A differential signal sees twice that,
-   so the differential loop crossed over at 12.3 to 13.9 MHz against the
-   12 MHz budget (20.8 MHz on the schematic at tt). The N nets now run below
-   a VSS track and the P nets above it, with the summing-side nodes farthest
-   from it, and the crossover is 14.3 to 15.9 MHz.
+   so with the first amplifier the differential loop crossed over at 12.3 to
+   13.9 MHz against the 12 MHz budget (20.8 MHz on the schematic at tt). The
+   N nets now run below a VSS track and the P nets above it, with the
+   summing-side nodes farthest from it, and that crossover rose to 14.3 to
+   15.9 MHz.
+
+Capacitor columns too close to each other
+   The low-noise amplifier's Cc and load came as columns of 12.1 um units
+   in its PMOS row, 0.8 um apart, which broke capm.11 between neighbouring
+   columns. They also made the amplifier 40 um taller and left the space
+   above its transistors empty, so the two columns of each half now stand
+   beside the array and reach the amplifier through two more trunks.
+
+Via pads at the foot of a capacitor column
+   The via stacks that take a column's spines down to m2 sat 0.2 um below
+   its lowest unit, which broke met3.2, the 0.4 um spacing of wide m3 and
+   capm.11. The spines now end 2 um below the lowest unit.

@@ -340,14 +340,14 @@ proc cap_cell {name side} {
 }
 
 # Draw a column of MIM units joined by two m4 spines, with both pins at its foot
-# Columns keep 2 um apart in a row, for the 1.34 um of capm.11.
+# The foot is 2 um below the lowest unit, so that via pads there keep the 1.34 um of capm.11.
 proc cap_column {name side count} {
     set unit [cap_cell ${name}_unit $side]
     lassign [dict get $unit outline] ox1 oy1 ox2 oy2
     lassign [dict get $unit top] tx1 ty1 tx2 ty2
     lassign [dict get $unit bottom] sx1 sy1 sx2 sy2
     set step [expr {$oy2 - $oy1 + [u 1.4]}]
-    set foot [expr {$oy1 - 100}]
+    set foot [expr {$oy1 - [u 2]}]
     set head [expr {($count - 1) * $step}]
     load $name
     box values 0 0 0 0
@@ -440,8 +440,8 @@ proc place_row {items x_start y keepout gap} {
 }
 
 # Draw the amplifier half left of x = 0, so that its mirror image is the N half
-# PMOS devices and the Miller capacitor face the channel from above, NMOS devices and the
-# resistor from below. The trunks to the main channel pass through the keep-out.
+# PMOS devices face the channel from above, NMOS devices and the resistor from below.
+# The trunks to the main channel, and to the capacitors beside the array, pass through the keep-out.
 proc amp_half {keepout trunks} {
     global amp_devices amp_resistors amp_capacitors
     set gap [u 0.8]
@@ -481,15 +481,6 @@ proc amp_half {keepout trunks} {
         lappend nets $a $b
     }
     foreach {name side units a b} $amp_capacitors {
-        for {set k 0} {$k * 3 < $units} {incr k} {
-            set cell hosic_amp_[string tolower $name]_$k
-            set cell_pins [cap_column $cell $side [expr {min(3, $units - 3 * $k)}]]
-            lassign [dict get $cell_pins outline] ox1 oy1 ox2 oy2
-            set ox1 [expr {$ox1 - [u 0.6]}]
-            set ox2 [expr {$ox2 + [u 0.6]}]
-            lappend upper [list $cell 0 $ox1 $ox2 [expr {-$oy1}]]
-            lappend upper_devices [list capacitor $cell_pins [dict create top $a bottom $b] $ox1 $ox2]
-        }
         lappend nets $a $b
     }
 
@@ -852,7 +843,7 @@ set nswitches {
 set main_tracks {
     M_EN TIE_ENB TIE_EN P2_ENB P2_EN R_ENB R_EN CMR_EN CMR_ENB RE_EN RE_ENB MO_EN MO_ENB
     I1_EN I1_ENB C1_EN C1_ENB DP_EN DP_ENB DZ_EN DZ_ENB DN_EN DN_ENB M_ENB
-    VDD VREFP VREFN VCM VINP VINN VOUTP VOUTN
+    VDD VREFP VREFN VCM VINP VINN zerop AOUTP VOUTP VOUTN AOUTN zeron
     x2n x3n oman ombn bn y3n imn tn sn gn VSS gp sp tp imp y3p bp ombp omap x3p x2p VSUM
 }
 
@@ -894,17 +885,24 @@ foreach {name width d g s} $nswitches {
     set x [expr {$ox + $left - $gap}]
 }
 set corridor_right $x
-set corridor_left [expr {$x - [u 2.6]}]
-set trunk_x [dict create gp [expr {$corridor_left + [u 0.45]}] VDD [expr {$corridor_left + [u 1.3]}] \
-    VSS [expr {$corridor_left + [u 2.15]}]]
+set corridor_left [expr {$x - [u 4.3]}]
+
+# Amplifier net, P and N main-channel nets and x of each trunk, VSS nearest the summing switches
+set trunks {}
+foreach {amp_net net_p net_n} {IN gp gn zero zerop zeron OUT AOUTP AOUTN VDD VDD VDD VSS VSS VSS} {
+    lappend trunks [list $amp_net $net_p $net_n [expr {$corridor_left + [u 0.45] + [llength $trunks] * [u 0.85]}]]
+}
+set trunk_x [dict create]
+foreach trunk $trunks {
+    dict set trunk_x [lindex $trunk 0] [lindex $trunk 3]
+}
 set switch_pitch [expr {[dict get $switch x2] - [dict get $switch x1]}]
 set switch_first [expr {$corridor_left - [u 0.6] - [dict get $switch x2]}]
 set switch_last [expr {$switch_first - ([llength $switches_p] / 5 - 1) * $switch_pitch}]
 
 # Place the amplifier halves, with the trunk corridor kept clear
 puts "layout: amplifier halves"
-set amp [amp_half [list $corridor_left $corridor_right] \
-    [dict create IN [dict get $trunk_x gp] VDD [dict get $trunk_x VDD] VSS [dict get $trunk_x VSS]]]
+set amp [amp_half [list $corridor_left $corridor_right] $trunk_x]
 load $top_cell
 box values 0 0 0 0
 getcell hosic_amp_half child 0 0 parent 0 0
@@ -968,12 +966,12 @@ foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] 
     }
 
     # Run the trunks from the amplifier channel through the corridor
-    dict for {net x} $trunk_x {
-        set amp_net [expr {$net eq "gp" ? "IN" : $net}]
+    foreach trunk $trunks {
+        lassign $trunk amp_net net_p net_n x
         set x [expr {$sign * $x}]
         set y [dict get $amp tracks $amp_net]
         via 3 $x $y
-        lappend connections [list [expr {$net eq "gp" ? "g$half" : $net}] $x $y m4]
+        lappend connections [list [expr {$half eq "p" ? $net_p : $net_n}] $x $y m4]
     }
 
     # Tie the summing switches' rail to the VSS trunk
@@ -1000,6 +998,35 @@ foreach exit $exits {
     lappend connections [list $net $x $array_y m2]
 }
 
+# Place the amplifiers' capacitors beside the array, one column a capacitor, feet on its foot line
+load hosic_capacitors
+select top cell
+set array_left [lindex [box values] 0]
+load $top_cell
+set x [expr {$array_left - [u 2]}]
+foreach {name side units a b} $amp_capacitors {
+    set cell hosic_amp_[string tolower $name]
+    set column [cap_column $cell $side $units]
+    load $top_cell
+    lassign [dict get $column outline] ox1 oy1 ox2 oy2
+    set ox [expr {$x - $ox2}]
+    set oy [expr {$array_y - $oy1}]
+    foreach {half sign orient} {p 1 0 n -1 h} {
+        getcell $cell {*}[expr {$orient eq "0" ? "" : $orient}] child 0 0 parent [expr {$sign * $ox}] $oy
+        foreach role {top bottom} net [list $a $b] {
+            lassign [dict get $column $role] px py
+            lassign [place_point $orient [expr {$sign * $ox}] $oy $px $py] px py
+            stack $px $py 2 4
+            set net [dict get {zero zero OUT AOUT VSS VSS} $net]
+            if {$net ne "VSS"} {
+                set net $net[expr {$half eq "p" ? "p" : "n"}]
+            }
+            lappend connections [list [string map {AOUTp AOUTP AOUTn AOUTN} $net] $px $py m2]
+        }
+    }
+    set x [expr {$ox + $ox1 - [u 2]}]
+}
+
 puts "layout: main channel"
 set main [route_channel $channel_y0 $main_tracks $connections [dict create M_ENB [list 0 [u 2]]]]
 set main_span $::track_span
@@ -1019,9 +1046,6 @@ foreach net $main_tracks {
 foreach net {VBN VBNC VBPC} {
     port_label $net [u -0.6] [dict get $amp tracks $net]
 }
-lassign [dict get $amp span OUT] x1 x2
-port_label AOUTP $x1 [dict get $amp tracks OUT]
-port_label AOUTN [expr {-$x1 - 200}] [dict get $amp tracks OUT]
 
 # Write the layout
 load $top_cell

@@ -67,15 +67,16 @@ The rows not met yet, and the parts not built yet, are listed in
 hosic_integrator with the kit's device generators and writes
 `build/gds/hosic_integrator.gds`. Nothing drawn is committed. The
 capacitor array is on top: C1, C2 and C3 of 75 fF units, C_H of 100 fF
-units and C_M of 25 fF units, for both halves, in one common-centroid 6 by 6
-core with a ring of dummies, mirrored about the centre line. Below it one
-channel of m3 tracks joins everything. Under the channel are the 28
-transmission gates in two banks with the summing-node switches between
-them, and at the bottom the two amplifier halves, mirrored. The N half's
-nets run below a VSS track of the channel and the P half's above it, and
-the phase lines take the bottom of the channel, away from the summing
-nodes. The amplifier is drawn from the device table at the top of the
-script, so you change its sizes there.
+units and C_M of 25 fF units, for both halves, in one common-centroid 8 by 6
+core with a ring of dummies, mirrored about the centre line. Each
+amplifier's Miller capacitor and output load stand beside the array as two
+columns of 12.1 um units. Below them one channel of m3 tracks joins
+everything. Under the channel are the 28 transmission gates in two banks
+with the summing-node switches between them, and at the bottom the two
+amplifier halves, mirrored. The N half's nets run below a VSS track of the
+channel and the P half's above it, and the phase lines take the bottom of
+the channel, away from the summing nodes. The amplifier is drawn from the
+device table at the top of the script, so you change its sizes there.
 
 ![hosic_integrator](doc/plots/hosic_integrator_layout.png)
 
@@ -84,15 +85,15 @@ script, so you change its sizes there.
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic | no errors |
-| LVS against the integrator, amplifier and switch netlists | matched |
-| Extraction | done (C only) |
-| Reset-loop phase margin of the extracted core, tt, ss_cold, ff_hot | 73.4, 70.3, 64.4° (at least 55°) |
+| LVS against the integrator, amplifier and switch netlists | 259 devices and 39 ports match |
+| Extraction | 2.8 pF of wiring capacitance (C only) |
+| Reset-loop phase margin of the extracted core, tt, ss_cold, ff_hot | 66.3, 73.0, 58.3° (at least 55°) |
 | Planted layout fault, swapped gate enables | caught by LVS |
-| Size | 176.70 by 145.34 µm |
+| Size | 194.73 by 183.71 µm (35,762 µm²) |
 
 The other rows of the specification still simulate the schematic of
 hosic_integrator, because `signoff/hosic.toml` does not list its layout
-yet. Run records are in `doc/runs/hosic_integrator_layout.txt`.
+yet. The run record is `doc/runs/hosic_integrator_layout.txt`.
 
 ## Set-up and use
 
