@@ -448,7 +448,6 @@ proc amp_half {keepout trunks} {
     set upper {}
     set lower {}
     set nets {}
-    set pins {}
     foreach {name model w l nf m d g s row} $amp_devices {
         set cell hosic_amp_[string tolower $name]
         set finger_w [expr {double($w) / $nf}]
@@ -515,16 +514,11 @@ proc amp_half {keepout trunks} {
         lassign $device kind cell_pins roles rx1 rx2
         lassign $origin ox oy
         dict for {role net} $roles {
-            if {$kind eq "capacitor"} {
-                lassign [dict get $cell_pins $role] x y
-                lappend connections [list $net [expr {$ox + $x}] [expr {$oy + $y}] m4]
-            } else {
-                lassign [dict get $cell_pins $role] x y
-                lassign [place_point v $ox $oy $x $y] px py
-                stack $px $py 2 4
-                lappend connections [list $net $px $py m4]
-                set rail_upper [expr {min($rail_upper, $ox + $rx1)}]
-            }
+            lassign [dict get $cell_pins $role] x y
+            lassign [place_point v $ox $oy $x $y] px py
+            stack $px $py 2 4
+            lappend connections [list $net $px $py m4]
+            set rail_upper [expr {min($rail_upper, $ox + $rx1)}]
         }
     }
 
@@ -539,16 +533,10 @@ proc amp_half {keepout trunks} {
 
     # Cover the PMOS row with one n-well, joined to its mirror image at x = 0
     set top 0
-    set cap_top 0
     foreach device $upper_devices {
         lassign $device kind cell_pins
-        if {$kind ne "capacitor"} {
-            lassign [dict get $cell_pins ring] - ry1 - ry2
-            set top [expr {max($top, $ry2 - $ry1)}]
-        } else {
-            lassign [dict get $cell_pins outline] - oy1 - oy2
-            set cap_top [expr {max($cap_top, $oy2 - $oy1)}]
-        }
+        lassign [dict get $cell_pins ring] - ry1 - ry2
+        set top [expr {max($top, $ry2 - $ry1)}]
     }
     rect nwell [expr {$rail_upper - [u 0.4]}] [expr {$y_upper - [u 0.4]}] 0 \
         [expr {$y_upper + $top + [u 0.4]}]
@@ -557,7 +545,7 @@ proc amp_half {keepout trunks} {
     dict for {net x} $trunks {dict lappend extra $net $x}
     set tracks [route_channel $y0 $order $connections $extra]
     save hosic_amp_half
-    return [dict create tracks $tracks span $::track_span top [expr {$y_upper + max($top + [u 0.4], $cap_top)}]]
+    return [dict create tracks $tracks span $::track_span top [expr {$y_upper + $top + [u 0.4]}]]
 }
 
 # Draw the capacitor array: units of both halves with a ring of dummies, mirrored about x = 0
