@@ -23,14 +23,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\*\*\.subckt $*\b' $@
 
-# Draw the integrator core; Magic's messages go to the log
+# Draw the integrator core, with Magic's messages in a log
 $(LAYOUT): layout/hosic_integrator.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) layout/hosic_integrator.tcl < /dev/null > build/gds/hosic_integrator.log 2>&1 || true
 	@grep '^layout:' build/gds/hosic_integrator.log || true
 	@test -f $@ || (tail -20 build/gds/hosic_integrator.log; exit 1)
 
-# Picture of the drawn core for the documents
+# Redraw the picture of the drawn core
 layout-plot: doc/plots/hosic_integrator_layout.png
 
 doc/plots/hosic_integrator_layout.png: $(LAYOUT) layout/plot.py
