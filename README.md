@@ -61,10 +61,44 @@ none of them is positive.
 The rows not met yet, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints at the end of every run.
 
+## Integrator layout
+
+`make layout` runs `layout/hosic_integrator.tcl` in Magic, which draws
+hosic_integrator with the kit's device generators and writes
+`build/gds/hosic_integrator.gds`. Nothing drawn is committed. The
+capacitor array is on top: C1, C2 and C3 of 75 fF units, C_H of 100 fF
+units and C_M of 25 fF units, for both halves, in one common-centroid 8 by 6
+core with a ring of dummies, mirrored about the centre line. Each
+amplifier's Miller capacitor and output load stand beside the array as two
+columns of 12.1 um units. Below them one channel of m3 tracks joins
+everything. Under the channel are the 28 transmission gates in two banks
+with the summing-node switches between them, and at the bottom the two
+amplifier halves, mirrored. The N half's nets run below a VSS track of the
+channel and the P half's above it, and the phase lines take the bottom of
+the channel, away from the summing nodes. The amplifier is drawn from the
+device table at the top of the script, so you change its sizes there.
+
+![hosic_integrator](doc/plots/hosic_integrator_layout.png)
+
+`signoff run signoff/hosic_integrator.toml` signs off the drawn core alone:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic | no errors |
+| LVS against the integrator, amplifier and switch netlists | 259 devices and 39 ports match |
+| Extraction | 2.8 pF of wiring capacitance (C only) |
+| Reset-loop phase margin of the extracted core, tt, ss_cold, ff_hot | 66.3, 73.0, 58.3° (at least 55°) |
+| Planted layout fault, swapped gate enables | caught by LVS |
+| Size | 194.73 by 183.71 µm (35,762 µm²) |
+
+The other rows of the specification still simulate the schematic of
+hosic_integrator, because `signoff/hosic.toml` does not list its layout
+yet. The run record is `doc/runs/hosic_integrator_layout.txt`.
+
 ## Set-up and use
 
-HOSIC needs the tools of this kind of machine: ngspice 45, xschem, Tcl with
-tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the
+HOSIC needs the tools of this kind of machine: ngspice 45, xschem, Magic,
+Tcl with tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the
 project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
@@ -78,8 +112,10 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs the Debian packages that the scripts use and runs
 `make test`. Other targets: `make pilot` (the ten-cycle pilot),
-`make switch-ron` (the switch on-resistance sweep) and `make unit` (the
-tcltest suites alone).
+`make switch-ron` (the switch on-resistance sweep), `make unit` (the
+tcltest suites alone), `make layout` (draws the integrator core with Magic
+into `build/gds/hosic_integrator.gds`) and `make layout-plot` (redraws
+`doc/plots/hosic_integrator_layout.png` with KLayout).
 
 ## Ports of hosic_adc
 
@@ -109,6 +145,7 @@ cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
 | `spice/` | hosic_integrator, hosic_logic and hosic_adc |
 | `benches/` | ngspice testbenches and the linearity command |
 | `tools/` | code reconstruction and loop-gain scripts (Tcl) |
-| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `layout/` | the Magic script that draws hosic_integrator, and the KLayout script of its picture |
+| `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `tests/` | tcltest suites, `cases/` (inputs written here) and `faults/` |
-| `doc/` | design review table, design notes, run records |
+| `doc/` | design review table, design notes, run records, plots |
