@@ -26,6 +26,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Draw the integrator core, with Magic's messages in a log
 $(LAYOUT): layout/hosic_integrator.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(MAGIC) layout/hosic_integrator.tcl < /dev/null > build/gds/hosic_integrator.log 2>&1 || true
 	@grep '^layout:' build/gds/hosic_integrator.log || true
 	@test -f $@ || (tail -20 build/gds/hosic_integrator.log; exit 1)
