@@ -28,8 +28,19 @@ while level gt 0.55
   meas tran gp_low find v(xcore.gp) when v(voutp)=$&lower fall=1 from=13u
   meas tran gn_high find v(xcore.gn) when v(voutn)=$&level fall=1 from=13u
   meas tran gn_low find v(xcore.gn) when v(voutn)=$&lower fall=1 from=13u
-  let gain_p = 0.1/abs(gp_high - gp_low)
-  let gain_n = 0.1/abs(gn_high - gn_low)
+  let step_p = abs(gp_high - gp_low)
+  let step_n = abs(gn_high - gn_low)
+
+  * Floor each gate step at 1 uV, the resolution of reltol 1e-6 at the gate level, so that a step the
+  * simulator can't resolve reads as 100 dB rather than a division by zero.
+  if step_p lt 1e-6
+    let step_p = 1e-6
+  end
+  if step_n lt 1e-6
+    let step_n = 1e-6
+  end
+  let gain_p = 0.1/step_p
+  let gain_n = 0.1/step_n
   if gain_p lt gain_min
     let gain_min = gain_p
   end

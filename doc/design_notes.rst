@@ -31,11 +31,12 @@ NMOS cascode bias too low
 Reset loop margin of 43 degrees
    An input device of 1/0.5 um gave 110 uS and a reset-loop margin of 43
    degrees at tt. It is now 0.8/1 um with a 13.9 kOhm nulling resistor, which
-   gives 72 degrees. The gate therefore rests near 0.9 V in reset.
+   gives 72 degrees. The gate therefore rested near 0.9 V in reset, until
+   the quiet amplifier below replaced that input device.
 
 Mirror pole from an oversized cascode
    A 32/1 um PMOS cascode put a pole near 125 MHz and cut the ff_hot reset
-   margin to 47 degrees. It is 24/0.75 um now.
+   margin to 47 degrees. It was 24/0.75 um in the first amplifier.
 
 Reset noise of 1.0 to 1.5 LSB
    The noise estimate gives 1.05 to 1.54 LSB against the 0.4 LSB stretch
@@ -58,6 +59,59 @@ Low-noise amplifier that did not settle
    to 0.2 V and had not settled when phase 2 ended, so the summing node was
    still 70 mV off VSUM and its charge stayed behind on C1. The first
    amplifier was kept. A low-noise version needs its current scaled with Cc.
+
+Weak input that slewed too slowly
+   A 96/0.5 um input in weak inversion at 12.5 uA, with 2.1 pF of Cc, brought
+   the estimate to 0.30 LSB at tt, but the first transfer after reset left
+   19 mV on the summing node at tt. The kick at the start of phase 2 drove the
+   input far past its linear range, stage1 rose to the supply, and the output
+   then came back at I1/Cc, about 6 V/us. The first stage now runs 20 uA, and
+   the input is 48/1 um.
+
+First transfer that ran away at ss_cold
+   With 25 uA in the first stage, 2.4 pF of Cc, a 50 uA sink and nothing else
+   on the output, the first transfer settled at tt and left 25 mV at ss_cold.
+   The N summing node rose 0.33 V, the input current grew, and stage1 passed
+   the cut-off of M9. With M9 off, the surge reached OUT through Cc and the
+   nulling resistor, lifted it by 0.47 V and, through C2 and C3, lifted the
+   gate again. OUT then fell to 0.14 V and slewed back at I1/Cc. A 0.9 pF MIM
+   capacitor from OUT to VSS takes the surge, and the sink runs 75 uA. With a
+   65 uA sink the transfer ran away again and left 18 mV at ss_cold.
+
+Nulling resistor that spread the noise
+   A nulling resistor well above 1/gm of M9 leaves the loop gain flat at
+   about gm1 times the excess resistance above its zero. In reset this
+   spreads the amplifier's noise to about 100 MHz and puts the resistor's
+   own noise on OUT. With 4.7 kOhm the estimate was 0.53 LSB at tt, with
+   2.9 kOhm 0.40 LSB. R1 is 2.2 kOhm, near 1/gm of M9.
+
+Switch noise on the gate
+   Once the amplifier was quiet, about 90 uV of the 150 uV on the gate at tt
+   came from the gate short and the summing-node switches above 300 MHz,
+   where C_H ties the gate to the summing node and only small parasitic
+   capacitance limits the bandwidth. The gate capacitance of the input
+   device lowers it, which is one reason M1 is 48/1 um. C_H is 0.8 pF now, so
+   that the feedback factor stays near 0.45 with that gate capacitance. Note
+   that this part moves the gate and the summing node together and is not
+   frozen on C_H. Across C_H the same run gives 109 uV, so the estimate,
+   which reads the gate alone, is pessimistic by that part.
+
+PMOS cascode at the edge of triode at ff_hot
+   With 11.2/0.5 um cascodes, M5 had 12 mV above its Vdsat at ff_hot, because
+   the Vdsat of M7 (0.37 V) and that of the cascode (0.22 V) must both fit in
+   the 0.68 V Vsg of M7. The cascodes are 24/0.5 um, M7 and M8 7/1 um, and the
+   VBPC resistor 51 kOhm. The least margin is now 57 mV, on M5 at ff_hot.
+
+Reference NMOS at the edge at ss_cold
+   With 1/4 um bias units, M2 had 36 mV above its Vdsat at ss_cold, where
+   stage1 sits at 0.45 V. The units are 1.5/4 um, which leave 87 mV.
+
+Loop phase of -11 to -21 degrees at 100 Hz
+   The quiet amplifier has 87 to 95 dB of gain, so every loop has its
+   dominant pole between about 200 and 800 Hz, and the stability testbench,
+   which starts at 100 Hz, reads -11 to -21 degrees there. At ss_cold the
+   reset loop reads -21 degrees at 100 Hz, -75 at 1 kHz and -89 at 10 kHz,
+   which is a single negative pole and not a positive loop.
 
 IBIAS and VBN on one net
    A stacked lvt diode that gave IBIAS its own net raised IBIAS to 1.53 V at
@@ -130,3 +184,10 @@ Vectors lost between analyses
 Noise runs need an AC source
    .noise stops when its input source has no AC value. The noise testbench
    names a source of its own, since only output noise is read.
+
+Gain beyond the resolution of the gain testbench
+   With 87 to 95 dB of gain the gate moves by about 1 uV across a 100 mV
+   step of the output, and at ss_hot one step read no change at all, so the
+   gain testbench divided by zero. Each gate step is now floored at 1 uV,
+   about the resolution of its reltol of 1e-6 at the gate level, so that a
+   step it can't resolve reads 100 dB.
