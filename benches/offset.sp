@@ -17,7 +17,7 @@ vphic phic_source 0 dc 0
 
 .control
 save v(voutp) v(voutn)
-tran 1n 3.6u
+tran 1n 3.6u 0 5n
 
 * Differential output before the first transfer and after the fourth
 meas tran vp_start find v(voutp) at=2.19u
