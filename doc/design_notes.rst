@@ -86,15 +86,17 @@ Nulling resistor that spread the noise
    2.9 kOhm 0.40 LSB. R1 is 2.2 kOhm, near 1/gm of M9.
 
 Switch noise on the gate
-   Once the amplifier was quiet, about 90 uV of the 150 uV on the gate at tt
-   came from the gate short and the summing-node switches above 300 MHz,
-   where C_H ties the gate to the summing node and only small parasitic
-   capacitance limits the bandwidth. The gate capacitance of the input
-   device lowers it, which is one reason M1 is 48/1 um. C_H is 0.8 pF now, so
-   that the feedback factor stays near 0.45 with that gate capacitance. Note
-   that this part moves the gate and the summing node together and is not
-   frozen on C_H. Across C_H the same run gives 109 uV, so the estimate,
-   which reads the gate alone, is pessimistic by that part.
+   Once the amplifier was quiet, a large part of the gate noise came from the
+   gate short and the summing-node switches above 300 MHz, where C_H ties the
+   gate to the summing node and only small parasitic capacitance limits the
+   bandwidth. In the final amplifier that band holds 94 uV of the 151 uV on
+   the gate at tt. The gate capacitance of the input device lowers it, which
+   is one reason M1 is 48/1 um. C_H is 0.8 pF now, so that the feedback
+   factor stays near 0.45 with that gate capacitance. Note that this part
+   moves the gate and the summing node together and is not frozen on C_H.
+   Read across C_H, the same noise run gives 115 uV (0.21 LSB in place of
+   0.28 LSB), so the estimate, which reads the gate alone, is pessimistic by
+   that part.
 
 PMOS cascode at the edge of triode at ff_hot
    With 11.2/0.5 um cascodes, M5 had 12 mV above its Vdsat at ff_hot, because

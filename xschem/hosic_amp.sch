@@ -222,7 +222,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -60 0 0 {name=C1 model=cap_mim_m3_1 W=12.
 C {devices/lab_pin.sym} 1150 -90 0 1 {name=l44 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1150 -30 0 1 {name=l45 sig_type=std_logic lab=OUT}
 T {2.1 pF in 7 units, bottom plate on OUT} 1090 -15 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 100 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 70 0 1 {name=l46 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1150 130 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {0.9 pF in 3 units, takes the kick through C1} 1090 145 0 0 0.25 0.25 {}
+T {output load} 1390 -330 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -60 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 1450 -90 0 1 {name=l46 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1450 -30 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {0.9 pF in 3 units, takes the kick through C1} 1390 -15 0 0 0.25 0.25 {}
