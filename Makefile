@@ -3,10 +3,13 @@
 LEAVES := hosic_amp hosic_bias hosic_switch hosic_ladder hosic_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DESIGN := runs/hosic_design.toml
+CROSSED := ss_cold_hv,ff_hot_lv,ff_cold_lv,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_hot_rc_high
+JOBS ?= 2
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 HOME ?= /tmp
 
-.PHONY: all netlists test unit signoff convert pilot switch-ron clean
+.PHONY: all netlists test unit signoff convert pilot switch-ron crossed input-cm clean
 
 all: netlists
 
@@ -39,11 +42,20 @@ convert: netlists
 
 # Ten-cycle pilot of the whole converter, for CPU time
 pilot: netlists
-	signoff sim signoff/hosic.toml pilot --corner tt
+	signoff sim $(DESIGN) pilot --corner tt
 
 # Switch on-resistance sweep at ss_cold and tt
 switch-ron: netlists
-	signoff sim signoff/hosic.toml switch_ron --corner ss_cold,tt
+	signoff sim $(DESIGN) switch_ron --corner ss_cold,tt
+
+# Shortest bench of every block at the crossed corners
+crossed: netlists
+	signoff sim $(DESIGN) amp_gain stability offset noise switch_ron comparator convert \
+	    --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/crossed
+
+# Conversion with the input common mode 10 mV above VCM
+input-cm: netlists
+	signoff sim $(DESIGN) input_cm --corner tt --out build/signoff/input_cm
 
 clean:
 	rm -rf build

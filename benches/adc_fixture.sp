@@ -4,15 +4,15 @@
 
 * Timing: t0 is the start of the first conversion, after the supply ramp
 .param t0=1.2u tconv=54u tcycle=400n
-.param vin=0 vin2=0 second=0
+.param vin=0 vin2=0 second=0 vin_cm=0
 .param t2={t0+tconv}
 
 .include supplies.sp
 
-* Differential input through the source resistance, second value from the second reset on
-vinp inp_source 0 PWL(0 0 400n {vcm+vin/2} {t2} {vcm+vin/2} {t2+20n} {vcm+vin2/2})
+* Differential input about VCM plus vin_cm, through the source resistance, second value from the second reset on
+vinp inp_source 0 PWL(0 0 400n {vcm+vin_cm+vin/2} {t2} {vcm+vin_cm+vin/2} {t2+20n} {vcm+vin_cm+vin2/2})
 rinp inp_source inp 500
-vinn inn_source 0 PWL(0 0 400n {vcm-vin/2} {t2} {vcm-vin/2} {t2+20n} {vcm-vin2/2})
+vinn inn_source 0 PWL(0 0 400n {vcm+vin_cm-vin/2} {t2} {vcm+vin_cm-vin/2} {t2+20n} {vcm+vin_cm-vin2/2})
 rinn inn_source inn 500
 
 * Reset, offset-storage and mode levels

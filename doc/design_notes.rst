@@ -130,3 +130,26 @@ Vectors lost between analyses
 Noise runs need an AC source
    .noise stops when its input source has no AC value. The noise testbench
    names a source of its own, since only output noise is read.
+
+Comparator testbench ten times too slow
+   The first comparator testbench took about 50 s a transient. Each slice
+   held a whole hosic_logic, whose phase buffers and DAC decode outnumber
+   the comparator devices, and a 0.2 ns step bound every point. Each slice
+   now holds only the strobe buffer and the four latch gates that load the
+   comparators, and the step may grow to 5 ns between edges. All 14
+   transients of a run take about 20 s.
+
+Trip point moved by the tolerance
+   With the default reltol the bisected trip point lay 1 mV from the one
+   found with a 0.05 ns step, enough to flip a decision at 1 mV overdrive.
+   The comparator testbench sets reltol to 1e-4, which agrees with the fine
+   step within 0.1 mV.
+
+Both comparator outputs dip near the trip point
+   A few millivolts from the trip point both latch nodes fall before the
+   latch regenerates, and the losing output dipped to 0.08 V before it
+   recovered. Timing the first output to cross mid-supply would time that
+   glitch, so a decision ends when the winning output has crossed
+   mid-supply for the last time and the losing one is back above it. The
+   NAND latches still end in the right state, because the losing input
+   releases while the winning one is held low.

@@ -43,8 +43,9 @@ Findings of the first review
      - high
      - The C1 top plates of both halves are tied while they sample. Common
        mode is rejected at the input and decays by 0.86 a cyclic step.
-     - Row ``cm_error`` at every corner. The run with the input common mode
-       10 mV off VCM is still to come.
+     - Row ``cm_error`` at every corner. ``doc/runs/input_common_mode.txt``
+       (both inputs 10 mV above VCM at tt: output common mode moved by
+       0.5 uV, code unchanged).
    * - 4
      - Three conversions in one deck overran the run limit and CI took about
        40 minutes.

@@ -78,8 +78,13 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs the Debian packages that the scripts use and runs
 `make test`. Other targets: `make pilot` (the ten-cycle pilot),
-`make switch-ron` (the switch on-resistance sweep) and `make unit` (the
-tcltest suites alone).
+`make switch-ron` (the switch on-resistance sweep), `make crossed` (the
+shortest bench of every block at the crossed corners), `make input-cm` (a
+conversion with the input common mode 10 mV above VCM) and `make unit` (the
+tcltest suites alone). These design-time runs come from
+`runs/hosic_design.toml`, which CI does not run. Its rows restate the
+specification's limits and the project's own rows without mismatch, so that
+every figure is judged.
 
 ## Ports of hosic_adc
 
@@ -110,5 +115,6 @@ cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
 | `benches/` | ngspice testbenches and the linearity command |
 | `tools/` | code reconstruction and loop-gain scripts (Tcl) |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `runs/` | the configuration of the design-time runs, with the crossed corners |
 | `tests/` | tcltest suites, `cases/` (inputs written here) and `faults/` |
 | `doc/` | design review table, design notes, run records |
