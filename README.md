@@ -112,10 +112,15 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs the Debian packages that the scripts use and runs
 `make test`. Other targets: `make pilot` (the ten-cycle pilot),
-`make switch-ron` (the switch on-resistance sweep), `make unit` (the
+`make switch-ron` (the switch on-resistance sweep), `make crossed` (the
+shortest bench of every block at the crossed corners), `make input-cm` (a
+conversion with the input common mode 10 mV above VCM), `make unit` (the
 tcltest suites alone), `make layout` (draws the integrator core with Magic
 into `build/gds/hosic_integrator.gds`) and `make layout-plot` (redraws
-`doc/plots/hosic_integrator_layout.png` with KLayout).
+`doc/plots/hosic_integrator_layout.png` with KLayout). The design-time runs
+come from `runs/hosic_design.toml`, which CI does not run. Its rows restate
+the specification's limits and the project's own rows without mismatch, so
+that every figure is judged.
 
 ## Ports of hosic_adc
 
@@ -147,5 +152,6 @@ cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
 | `tools/` | code reconstruction and loop-gain scripts (Tcl) |
 | `layout/` | the Magic script that draws hosic_integrator, and the KLayout script of its picture |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
+| `runs/` | the configuration of the design-time runs, with the crossed corners |
 | `tests/` | tcltest suites, `cases/` (inputs written here) and `faults/` |
 | `doc/` | design review table, design notes, run records, plots |
