@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT := build/gds/hosic_integrator.gds
 HOME ?= /tmp
 
-.PHONY: all netlists layout layout-plot test unit signoff convert pilot switch-ron crossed input-cm clean
+.PHONY: all netlists layout layout-plot plots test unit signoff convert pilot switch-ron crossed input-cm clean
 
 all: netlists layout
 
@@ -56,25 +56,32 @@ signoff: netlists layout
 test: unit signoff
 
 # One transistor conversion at typical
-convert: netlists
+convert: netlists layout
 	signoff sim signoff/hosic.toml convert --corner tt
 
 # Ten-cycle pilot of the whole converter, for CPU time
-pilot: netlists
+pilot: netlists layout
 	signoff sim $(DESIGN) pilot --corner tt
 
 # Switch on-resistance sweep at ss_cold and tt
-switch-ron: netlists
+switch-ron: netlists layout
 	signoff sim $(DESIGN) switch_ron --corner ss_cold,tt
 
 # Shortest bench of every block at the crossed corners
-crossed: netlists
-	signoff sim $(DESIGN) amp_gain stability offset noise switch_ron comparator convert \
+crossed: netlists layout
+	signoff sim $(DESIGN) amp_gain stability offset noise settling switch_ron comparator convert \
 	    --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/crossed
 
 # Conversion with the input common mode 10 mV above VCM
-input-cm: netlists
+input-cm: netlists layout
 	signoff sim $(DESIGN) input_cm --corner tt --out build/signoff/input_cm
+
+# Integrator outputs of one +0.7 V conversion at tt, from the extracted core
+plots: doc/plots/conversion.png
+
+doc/plots/conversion.png: netlists layout benches/trace.sp tools/plot_conversion.gp
+	signoff sim $(DESIGN) trace --corner tt --out build/signoff/trace
+	gnuplot -e "trace='build/signoff/trace/spec/trace/tt/trace.txt'; output='$@'" tools/plot_conversion.gp
 
 clean:
 	rm -rf build
