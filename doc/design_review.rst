@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers worked
 failing cases through it by hand. Each finding below was fixed in the plan
 and is now covered by a row, a testbench or a recorded run. The second table
-holds the cases of a later reading of the plan. Rows are the rows of
+holds the cases of a later reading of the plan, and the third the cases
+found when the first converter was run again. Rows are the rows of
 ``signoff/hosic.toml``, and recorded runs are in ``doc/runs``.
 
 Findings of the first review
@@ -73,10 +74,13 @@ Findings of the first review
    * - 7
      - Nothing forced the drawn core through DRC, LVS and extraction.
      - medium
-     - The layout adds ``signoff/hosic_integrator.toml`` of kind analog and
-       the core's layout key.
-     - Still to come with the layout. Until then rows 2 to 5 are schematic
-       figures, and ``signoff/pending`` names the missing layout.
+     - ``signoff/hosic_integrator.toml`` of kind analog draws the core and
+       holds it to DRC, LVS, extraction and one row on the core alone. The
+       core has its layout key in ``signoff/hosic.toml``, so rows 2 to 5
+       are figures of the extracted core.
+     - A whole ``signoff run`` of both configurations, and the planted
+       layout fault ``tests/faults/swapped_gate_enable.patch``, which LVS
+       must catch.
 
 Cases of the second reading
 ---------------------------
@@ -120,3 +124,64 @@ Cases of the second reading
      - fixed
      - Reset clears the CMPHI latch and sets the CMPLO latch, so the pair 0,
        1 (digit 0) is applied in cycle 2. The reconstruction counts it as d1.
+
+Cases of the review of the first converter
+------------------------------------------
+
+The landed converter was read as netlists and run again. These cases were
+found there, and each is now covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The noise frozen on C_H when the gate short opens was 1.05 to 1.54
+       LSB rms. It enters every code undivided, so a model that carries it
+       reads about 8.6 bits against the 10.2 of the ENOB row.
+     - high
+     - A quiet amplifier: a 48/1 µm lvt input in weak inversion carries the
+       noise, the reference, mirror and sink devices are long and weak, VBN
+       is filtered, Cc is 2.1 pF and C_H 0.8 pF. The estimate is 0.24 to
+       0.32 LSB on the schematic.
+     - Row ``input_noise`` at every corner, on the extracted core. The ENOB
+       row is judged on the model, which stands on ``signoff/pending``.
+   * - 2
+     - A low-noise amplifier failed to settle in the whole converter, and no
+       testbench showed settling alone.
+     - high
+     - First-stage current raised to 20 µA, a 0.9 pF output capacitor takes
+       the kick of the first transfer, and the sink runs 75 µA. Supply power
+       at tt stays under 0.6 mW.
+     - Testbench ``settling`` and its row ``settling`` (0.195 mV, a quarter
+       LSB at the input) at every corner; rows ``code_at_corners`` and
+       ``supply_power``.
+   * - 3
+     - No testbench characterised the comparator, whose thresholds the
+       model needs.
+     - medium
+     - A comparator testbench with the ladder, the strobe buffer and the
+       latch gates of the converter.
+     - Rows ``threshold_hi`` and ``threshold_lo`` (each within 100 mV of
+       ±Vref/4) at every corner and over 30 mismatch samples at tt, row
+       ``decision_time`` at ss_cold, and the planted fault
+       ``tests/faults/ladder_taps_exchanged.patch``.
+   * - 4
+     - The run of finding 3 with the input common mode 10 mV off VCM was
+       never made.
+     - medium
+     - The run was made with the converter as it stood.
+     - ``doc/runs/input_common_mode.txt``.
+   * - 5
+     - A clean-clone CI run took 54 minutes, and the work to come adds more.
+     - medium
+     - Whole-converter and offset transients may take steps of up to 5 ns
+       between edges, where the 1 ns print step had bound every point. The
+       codes and offsets agree with the 1 ns runs.
+     - ``doc/runs/pilot.txt``, and the real and user time of CI in the
+       README.
