@@ -21,7 +21,7 @@ foreach {name vin} $inputs {
     puts $channel ".include \"$env(SIGNOFF_HEADER)\""
     puts $channel ".include \"$cells\""
     puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $channel ".include \"$root/benches/adc_fixture.sp\""
+    puts $channel ".include \"$root/benches/adc_sources.sp\""
     puts $channel ".param vin=$vin"
     puts $channel ".control"
     puts $channel "save v(cmphi) v(cmplo) v(vdd) v(vdd_source) i(vvdd)"

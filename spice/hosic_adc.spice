@@ -1,6 +1,5 @@
 * HOSIC converter top level
 
-.include hosic_integrator.spice
 .include hosic_logic.spice
 
 .subckt hosic_adc VDD VSS VINP VINN VREFP VREFN VCM VSUM IBIAS
