@@ -243,9 +243,11 @@ proc tg_half {name model finger_w rail} {
     lassign [measure metal1 [expr {$xb - 2}] [expr {$by1 + 60}] [expr {$xb + 2}] 0] - ly1 - ly2
     lassign [measure metal1 [expr {$xt - 2}] 0 [expr {$xt + 2}] [expr {$by2 - 60}]] - uy1 - uy2
     lassign [measure metal1 $x0 [expr {$uy1 + 2}] [expr {$x0 + 2 * $pitch}] [expr {$uy2 - 2}]] px1 - px2 -
+    set well [measure nwell [expr {$bx1 - 200}] [expr {$by1 - 200}] [expr {$bx2 + 200}] [expr {$by2 + 200}]]
     save $name
     return [dict create pitch $pitch x0 $x0 strip [list $sy1 $sy2] lower [list $ly1 $ly2] \
-        upper [list $uy1 $uy2] half_pad [expr {($px2 - $px1) / 2}] ring [list $bx1 $by1 $bx2 $by2]]
+        upper [list $uy1 $uy2] half_pad [expr {($px2 - $px1) / 2}] ring [list $bx1 $by1 $bx2 $by2] \
+        well $well]
 }
 
 # Draw the switch cell: NMOS half below, PMOS half above, pins as m4 pads
@@ -313,13 +315,15 @@ proc switch_cell {} {
     vwire m2 $xl $yl_n $yl_p 52
     stack $xl $yl_p 2 4
 
-    # Add the pads of the routes
-    via 3 $xa $ya_p
+    # Add the pad of B; the pad of A is added where the cell is placed, since a gate's switch
+    # leaves A on m3
     via 3 $xb $yb_p
     save hosic_switch
     lassign [dict get $n ring] bx1 - bx2 -
+    lassign [dict get $p well] wx1 wy1 wx2 wy2
+    set well [list $wx1 [expr {$wy1 + $dy}] $wx2 [expr {$wy2 + $dy}]]
     return [dict create A [list $xa $ya_p] B [list $xb $yb_p] EN [list $xen $yen] ENB [list $xl $yl_p] \
-        vss $nby1 vdd [expr {$dy + $pby2}] x1 $bx1 x2 $bx2]
+        vss $nby1 vdd [expr {$dy + $pby2}] x1 $bx1 x2 $bx2 well $well]
 }
 
 # Draw a MIM unit: top plate on m4 over the cap, bottom plate up to an m4 strip on the right
@@ -442,6 +446,7 @@ proc place_row {items x_start y keepout gap} {
 # Draw the amplifier half left of x = 0, so that its mirror image is the N half
 # PMOS devices face the channel from above, NMOS devices and the resistor from below.
 # The trunks to the main channel, and to the capacitors beside the array, pass through the keep-out.
+# The input gate stays out of the channel, since the gate route reaches it from above.
 proc amp_half {keepout trunks} {
     global amp_devices amp_resistors amp_capacitors
     set gap [u 0.8]
@@ -484,7 +489,7 @@ proc amp_half {keepout trunks} {
     }
 
     # Order the tracks: VSS nearest the NMOS row, VDD nearest the PMOS row
-    set order [list VSS {*}[lsort -unique [lsearch -all -inline -not -regexp $nets {^VDD$|^VSS$}]] VDD]
+    set order [list VSS {*}[lsort -unique [lsearch -all -inline -not -regexp $nets {^(VDD|VSS|IN)$}]] VDD]
     set y0 [u 0.9]
     set y_upper [expr {$y0 + ([llength $order] - 1) * $::track_pitch + [u 0.9]}]
 
@@ -506,6 +511,10 @@ proc amp_half {keepout trunks} {
             } else {
                 lassign [place_point 0 $ox $oy $x $y] px py
             }
+            if {$net eq "IN"} {
+                set gate_pin [list $px $py]
+                continue
+            }
             lappend connections [list $net $px $py m2]
         }
         set rail_lower [expr {min($rail_lower, $ox + $rx1)}]
@@ -519,6 +528,15 @@ proc amp_half {keepout trunks} {
             stack $px $py 2 4
             lappend connections [list $net $px $py m4]
             set rail_upper [expr {min($rail_upper, $ox + $rx1)}]
+        }
+    }
+
+    # Check that no PMOS cell stands over the input gate, which the gate route reaches from above
+    foreach item $upper origin $upper_origins {
+        lassign $item cell - left right
+        set ox [lindex $origin 0]
+        if {[lindex $gate_pin 0] > $ox + $left && [lindex $gate_pin 0] < $ox + $right} {
+            error "$cell stands over the input gate"
         }
     }
 
@@ -545,7 +563,8 @@ proc amp_half {keepout trunks} {
     dict for {net x} $trunks {dict lappend extra $net $x}
     set tracks [route_channel $y0 $order $connections $extra]
     save hosic_amp_half
-    return [dict create tracks $tracks span $::track_span top [expr {$y_upper + $top + [u 0.4]}]]
+    return [dict create tracks $tracks span $::track_span top [expr {$y_upper + $top + [u 0.4]}] \
+        gate $gate_pin]
 }
 
 # Draw the capacitor array: units of both halves with a ring of dummies, mirrored about x = 0
@@ -553,20 +572,26 @@ proc amp_half {keepout trunks} {
 # r, R - 1 - r and columns c, C - 1 - c: P at (r, c) and (R - 1 - r, C - 1 - c), N at the
 # mirror places, so every group has its centroid at the centre.
 # List row pair, column pair and kind of each quad, rows from the bottom, from 1
-# The one quad left over holds dummies.
+# Row pair 3 and the quad left over hold dummies, which keep the C_H units away from C1 and C2.
 set quads {
     1 1 c1a   1 2 c2a   1 3 c3a
     2 1 c1b   2 2 c2b   2 3 c3b
-              3 2 cha   3 3 chb
-    4 1 chc   4 2 chd   4 3 cm
+    4 1 cha   4 2 chb
+    5 1 chc   5 2 chd   5 3 cm
 }
 
+# Keep each half's C_H on its own side, in two columns that face their gate plates across one gap
+# C_H only stores the offset and sets no ratio, so it needs no common centroid.
+set side_kinds {ch}
+set gate_gap 1
+
 # Name the plates of each kind and half: top plate (m4) first, as the MIM is written
+# The amplifier gate is the top plate of C_H, so that the summing node's bottom plate shields it.
 set plates {
     c1 {bp tp bn tn}
     c2 {sp x2p sn x2n}
     c3 {y3p x3p y3n x3n}
-    ch {sp gp sn gn}
+    ch {gp sp gn sn}
     cm {imp omap imp ombp imn oman imn ombn}
 }
 
@@ -591,8 +616,57 @@ proc compare_tracks {a b} {
     string compare $a $b
 }
 
+# Name a track key's mirror image: other half, other side
+proc mirror_key {key} {
+    lassign [split $key :] net side
+    if {[regexp {^[a-z]} $net] && [regexp {^(.+)([pn])$} $net -> stem half]} {
+        set net $stem[string map {p n n p} $half]
+    }
+    if {$side eq ""} {
+        return $net
+    }
+    return $net:[string map {L R R L} $side]
+}
+
+# Order a gap left of the axis: N nets, VSS, then P nets
+# A gate track comes first, between a shield and VSS, and a second VSS track then parts the halves.
+proc gap_order {keys gates} {
+    set gate [lsearch -all -inline -regexp $keys "^([join $gates |])\$"]
+    set rest [lsort -command compare_tracks [lsearch -all -inline -not -regexp $keys \
+        "^(VSS|[join $gates |])(:|\$)"]]
+    set n_part {}
+    set p_part {}
+    foreach key $rest {
+        if {[track_rank $key] < 2} {
+            lappend n_part $key
+        } else {
+            lappend p_part $key
+        }
+    }
+    if {[llength $gate] == 0} {
+        return [list {*}$n_part {*}[lsearch -all -inline $keys VSS] {*}$p_part]
+    }
+    if {[llength $gate] > 1 || "VSS" ni $keys} {
+        error "gap holds gates $gate without its own VSS"
+    }
+    set order [list VSS:shield {*}$gate VSS {*}$n_part]
+    if {[llength $n_part] > 0 && [llength $p_part] > 0} {
+        lappend order VSS:split
+    }
+    return [list {*}$order {*}$p_part]
+}
+
+# Mirror one gap's order onto its partner, which must hold the mirror keys
+proc mirror_order {order keys} {
+    set mirrored [lreverse [lmap key $order {mirror_key $key}]]
+    if {[lsort $mirrored] ne [lsort $keys]} {
+        error "gap keys are not mirror images: $mirrored against $keys"
+    }
+    return $mirrored
+}
+
 proc cap_array {} {
-    global quads plates unit_side
+    global quads plates unit_side side_kinds gate_gap
     set track_step [u 0.5]
     set rows 0
     set cols 0
@@ -629,10 +703,40 @@ proc cap_array {} {
         }
         set r2 [expr {$rows - 1 - $rp}]
         set c2 [expr {$cols - 1 - $cp}]
-        dict set slot $rp,$cp [list $kind $tp1 $bp1]
-        dict set slot $r2,$c2 [list $kind $tp2 $bp2]
-        dict set slot $rp,$c2 [list $kind $tn1 $bn1]
-        dict set slot $r2,$cp [list $kind $tn2 $bn2]
+        if {$kind in $side_kinds} {
+            dict set slot $rp,$cp [list $kind $tp1 $bp1]
+            dict set slot $r2,$cp [list $kind $tp2 $bp2]
+            dict set slot $rp,$c2 [list $kind $tn1 $bn1]
+            dict set slot $r2,$c2 [list $kind $tn2 $bn2]
+        } else {
+            dict set slot $rp,$cp [list $kind $tp1 $bp1]
+            dict set slot $r2,$c2 [list $kind $tp2 $bp2]
+            dict set slot $rp,$c2 [list $kind $tn1 $bn1]
+            dict set slot $r2,$cp [list $kind $tn2 $bn2]
+        }
+    }
+
+    # Mirror the units right of the axis, and turn each C_H unit's top plate to its gate gap
+    set gates {}
+    foreach kind $side_kinds {
+        lappend gates [lindex [dict get $plates $kind] 0] [lindex [dict get $plates $kind] 2]
+    }
+    set gate_gaps [list $gate_gap [expr {$cols - 2 - $gate_gap}]]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set mirrored [expr {$c >= $mid}]
+            if {[lindex [dict get $slot $r,$c] 0] in $side_kinds} {
+                set target [lindex $gate_gaps $mirrored]
+                if {$c == $target} {
+                    set mirrored 1
+                } elseif {$c - 1 == $target} {
+                    set mirrored 0
+                } else {
+                    error "C_H unit $r,$c is not beside gap $target"
+                }
+            }
+            dict set flip $r,$c $mirrored
+        }
     }
 
     # Size the slots from the largest unit and the widest gap
@@ -650,12 +754,15 @@ proc cap_array {} {
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
             lassign [dict get $slot $r,$c] kind top bottom
-            set mirrored [expr {$c >= $mid}]
+            set mirrored [dict get $flip $r,$c]
             set top_gap [expr {$mirrored ? $c : $c - 1}]
             set bottom_gap [expr {$mirrored ? $c - 1 : $c}]
             set side [expr {$mirrored ? "R" : "L"}]
             if {$kind eq "dummy"} {
                 lappend stubs [list $r $c bottom $bottom_gap VSS]
+            } elseif {$top in $gates} {
+                lappend stubs [list $r $c top $top_gap $top]
+                lappend stubs [list $r $c bottom $bottom_gap $bottom:$side]
             } else {
                 lappend stubs [list $r $c top $top_gap $top:[expr {$mirrored ? "L" : "R"}]]
                 lappend stubs [list $r $c bottom $bottom_gap $bottom:$side]
@@ -670,6 +777,17 @@ proc cap_array {} {
         }
         if {![dict exists $gap_keys $gap] || $key ni [dict get $gap_keys $gap]} {
             dict lappend gap_keys $gap $key
+        }
+    }
+    dict for {gap keys} $gap_keys {
+        if {[llength [lsearch -all -inline -regexp $keys "^([join $gates |])\$"]] > 0} {
+            dict lappend gap_keys $gap VSS:shield
+            set halves [lsort -unique [lmap key $keys {
+                expr {[regexp "^(VSS|[join $gates |])(:|\$)" $key] ? "-" : [track_rank $key] < 2}
+            }]]
+            if {"0" in $halves && "1" in $halves} {
+                dict lappend gap_keys $gap VSS:split
+            }
         }
     }
     set most 0
@@ -691,7 +809,7 @@ proc cap_array {} {
             set xc [expr {($c * 2 - $cols + 1) * $px / 2}]
             set yc [expr {$bottom + $r * $py + $py / 2}]
             set oy [expr {$yc - ($y1 + $y2) / 2}]
-            if {$c >= $mid} {
+            if {[dict get $flip $r,$c]} {
                 set ox [expr {$xc + ($x1 + $x2) / 2}]
                 getcell $cell h child 0 0 parent $ox $oy
                 set orient h
@@ -706,16 +824,24 @@ proc cap_array {} {
 
     # Order each gap's tracks, centred between the slots: N nets, VSS, then P nets, with the
     # nodes of the summing side at the far ends, so that no two halves' nodes run side by side.
+    # A gate track runs between VSS and a shield. Gaps right of the axis are mirror images.
     # In the centre gap both columns arrive at the same heights, so its left tracks come first.
+    set ordered {}
     dict for {gap keys} $gap_keys {
         if {$gap == $mid - 1} {
             set left [lsort -command compare_tracks [lsearch -all -inline $keys *:L]]
-            set right [lsort -decreasing -command compare_tracks [lsearch -all -inline $keys *:R]]
-            dict set gap_keys $gap [list {*}$left VSS {*}$right]
-        } else {
-            dict set gap_keys $gap [lsort -command compare_tracks $keys]
+            set right [mirror_order $left [lsearch -all -inline $keys *:R]]
+            dict set ordered $gap [list {*}$left VSS {*}$right]
+        } elseif {$gap < $mid - 1} {
+            dict set ordered $gap [gap_order $keys $gates]
         }
     }
+    dict for {gap keys} $gap_keys {
+        if {$gap > $mid - 1} {
+            dict set ordered $gap [mirror_order [dict get $ordered [expr {$cols - 2 - $gap}]] $keys]
+        }
+    }
+    set gap_keys $ordered
     set exits {}
     dict for {gap keys} $gap_keys {
         set xg [expr {($gap - $mid + 1) * $px}]
@@ -765,6 +891,22 @@ proc cap_array {} {
             }
         }
         dict lappend reach $gap,$key $ys
+    }
+
+    # Run each shield as high as its gate track, and each parting track as high as any
+    dict for {gap keys} $gap_keys {
+        set all {}
+        foreach key $keys {
+            if {[dict exists $reach $gap,$key]} {
+                lappend all {*}[dict get $reach $gap,$key]
+            }
+            if {$key in $gates} {
+                dict set reach $gap,VSS:shield [dict get $reach $gap,$key]
+            }
+        }
+        if {"VSS:split" in $keys} {
+            dict set reach $gap,VSS:split $all
+        }
     }
     dict for {place ys} $reach {
         set xt [dict get $track_x $place]
@@ -832,7 +974,7 @@ set main_tracks {
     M_EN TIE_ENB TIE_EN P2_ENB P2_EN R_ENB R_EN CMR_EN CMR_ENB RE_EN RE_ENB MO_EN MO_ENB
     I1_EN I1_ENB C1_EN C1_ENB DP_EN DP_ENB DZ_EN DZ_ENB DN_EN DN_ENB M_ENB
     VDD VREFP VREFN VCM VINP VINN zerop AOUTP VOUTP VOUTN AOUTN zeron
-    x2n x3n oman ombn bn y3n imn tn sn gn VSS gp sp tp imp y3p bp ombp omap x3p x2p VSUM
+    x2n x3n oman ombn bn y3n imn tn sn VSS sp tp imp y3p bp ombp omap x3p x2p VSUM
 }
 
 # Name a summing switch terminal's net in one half
@@ -875,9 +1017,9 @@ foreach {name width d g s} $nswitches {
 set corridor_right $x
 set corridor_left [expr {$x - [u 4.3]}]
 
-# Amplifier net, P and N main-channel nets and x of each trunk, VSS nearest the summing switches
+# Amplifier net, P and N main-channel nets and x of each trunk, the supplies nearest the gate's switch
 set trunks {}
-foreach {amp_net net_p net_n} {IN gp gn zero zerop zeron OUT AOUTP AOUTN VDD VDD VDD VSS VSS VSS} {
+foreach {amp_net net_p net_n} {VSS VSS VSS VDD VDD VDD OUT AOUTP AOUTN zero zerop zeron} {
     lappend trunks [list $amp_net $net_p $net_n [expr {$corridor_left + [u 0.45] + [llength $trunks] * [u 0.85]}]]
 }
 set trunk_x [dict create]
@@ -886,7 +1028,8 @@ foreach trunk $trunks {
 }
 set switch_pitch [expr {[dict get $switch x2] - [dict get $switch x1]}]
 set switch_first [expr {$corridor_left - [u 0.6] - [dict get $switch x2]}]
-set switch_last [expr {$switch_first - ([llength $switches_p] / 5 - 1) * $switch_pitch}]
+set gate_switch_gap [u 1.5]
+set switch_last [expr {$switch_first - ([llength $switches_p] / 5 - 1) * $switch_pitch - $gate_switch_gap}]
 
 # Place the amplifier halves, with the trunk corridor kept clear
 puts "layout: amplifier halves"
@@ -896,8 +1039,9 @@ box values 0 0 0 0
 getcell hosic_amp_half child 0 0 parent 0 0
 getcell hosic_amp_half h child 0 0 parent 0 0
 
-# Stack the rows above the amplifiers
-set row_bottom [expr {[dict get $amp top] + [u 1.5]}]
+# Stack the rows above the amplifiers, over a band that carries the gate routes
+set band_y [expr {[dict get $amp top] + [u 1.05]}]
+set row_bottom [expr {[dict get $amp top] + [u 2.1]}]
 set switch_y [expr {$row_bottom - [dict get $switch vss]}]
 set ring_top 0
 foreach width {0.84 0.42} {
@@ -906,21 +1050,49 @@ foreach width {0.84 0.42} {
 }
 set nsw_top [expr {$row_bottom + $ring_top}]
 set row_top [expr {max($switch_y + [dict get $switch vdd], $nsw_top)}]
-set channel_y0 [expr {$row_top + [u 1.2]}]
+set link_y [expr {$row_top + [u 0.75]}]
+set channel_y0 [expr {$row_top + [u 1.7]}]
 set channel_top [expr {$channel_y0 + ([llength $main_tracks] - 1) * $track_pitch}]
 set array_y [expr {$channel_top + [u 1.2]}]
 getcell hosic_capacitors child 0 0 parent 0 $array_y
+
+# Find each half's gate net and its track at the foot of the array
+lassign [dict get $plates ch] gate(p) - gate(n) -
+foreach exit $exits {
+    lassign $exit net x
+    foreach half {p n} {
+        if {$net eq $gate($half)} {
+            set gate_x($half) $x
+        }
+    }
+}
 
 # Place the switch rows and collect their pins
 set connections {}
 foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] {
     set i 0
     foreach {name a b en enb} $switches {
-        set ox [expr {$sign * ($switch_first - $i * $switch_pitch)}]
-        getcell hosic_switch {*}[expr {$orient eq "0" ? "" : $orient}] child 0 0 parent $ox $switch_y
+        set ox [expr {$sign * ($switch_first - $i * $switch_pitch - ($i > 0 ? $gate_switch_gap : 0))}]
+
+        # Turn the gate's switch, first in the row, so that A faces the corridor
+        set turn $orient
+        if {$a eq $gate($half)} {
+            if {$i > 0} {
+                error "the switch of $a is not first in its row"
+            }
+            set turn [expr {$orient eq "0" ? "h" : "0"}]
+        }
+        getcell hosic_switch {*}[expr {$turn eq "0" ? "" : $turn}] child 0 0 parent $ox $switch_y
         foreach role {A B EN ENB} net [list $a $b $en $enb] {
             lassign [dict get $switch $role] px py
-            lassign [place_point $orient $ox $switch_y $px $py] px py
+            lassign [place_point $turn $ox $switch_y $px $py] px py
+            if {$net eq $gate($half)} {
+                set gate_switch($half) [list $px $py]
+                continue
+            }
+            if {$role eq "A"} {
+                via 3 $px $py
+            }
             lappend connections [list $net $px $py m4]
         }
         incr i
@@ -936,6 +1108,18 @@ foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] 
         stack $tie $y 1 4
         lappend connections [list $net $tie $y m4]
     }
+
+    # Wall off the gate's switch from the next one with VSS on m2 and m3, and bridge their n-wells
+    lassign [dict get $switch well] wx1 wy1 wx2 wy2
+    rect nwell [expr {$sign * ($switch_first + $wx1 + 10)}] [expr {$switch_y + $wy1}] \
+        [expr {$sign * ($switch_first - $switch_pitch - $gate_switch_gap + $wx2 - 10)}] [expr {$switch_y + $wy2}]
+    set x [expr {$sign * ($switch_first + [dict get $switch x1] - $gate_switch_gap / 2 + [u 0.26])}]
+    set y1 [expr {$switch_y + [dict get $switch vss]}]
+    set y2 [expr {$switch_y + [dict get $switch vdd] - [u 0.5]}]
+    via 1 $x $y1
+    via 2 $x [expr {$y1 + 10}]
+    vwire m2 $x $y1 $y2 80
+    vwire m3 $x [expr {$y1 - 23}] $y2 80
 
     foreach place $nsw_places {
         lassign $place name width d g s ox
@@ -962,10 +1146,10 @@ foreach {half sign orient switches} [list p 1 0 $switches_p n -1 h $switches_n] 
         lappend connections [list [expr {$half eq "p" ? $net_p : $net_n}] $x $y m4]
     }
 
-    # Tie the summing switches' rail to the VSS trunk
-    set x [expr {$sign * [dict get $trunk_x VSS]}]
+    # Tie the summing switches' rail into the VSS cover of the gate route
+    set x [expr {$gate_x($half) + $sign * [u 0.475]}]
     hwire m1 $nsw_top $x [expr {-$x}] 46
-    stack $x $nsw_top 1 4
+    via 1 $x $nsw_top
 }
 
 # Place the tie switch between the halves
@@ -983,8 +1167,53 @@ foreach role {D G S} net {tp TIE_EN tn} {
 # Bring the capacitor tracks in from above
 foreach exit $exits {
     lassign $exit net x
-    lappend connections [list $net $x $array_y m2]
+    if {$net ni [list $gate(p) $gate(n)]} {
+        lappend connections [list $net $x $array_y m2]
+    }
 }
+
+# Draw a half's gate route: an m1 core under an m2 cover of VSS from the foot of its gap track,
+# down through the channel and along the band, then down on m2 to the input gate
+# The cover spans the VSS tracks beside the gate track, so the crossing tracks see only VSS.
+proc gate_route {gate_x pin top band_y switch_pin link_y} {
+    lassign $pin pin_x pin_y
+    lassign $switch_pin switch_x switch_y
+    set dir [expr {$pin_x > $gate_x ? 1 : -1}]
+    set cover [u 0.64]
+
+    # Drop from the gap track to the core
+    via 1 $gate_x [expr {$top + 40}]
+    vwire m1 $gate_x [expr {$band_y - 23}] [expr {$top + 40}] 46
+    rect m2 [expr {$gate_x - $cover}] [expr {$band_y - 90}] [expr {$gate_x + $cover}] [expr {$top - 30}]
+
+    # Run along the band between two m1 guards of VSS, tied to the cover at their ends
+    hwire m1 $band_y $gate_x $pin_x 46
+    via 1 $pin_x $band_y
+    rect m2 [expr {$gate_x - $dir * $cover}] [expr {$band_y - 110}] [expr {$pin_x - $dir * 90}] \
+        [expr {$band_y + 110}]
+    set guard_end [expr {$pin_x - $dir * 90}]
+    foreach side {-1 1} start [list [expr {$gate_x - $dir * 92}] [expr {$gate_x + $dir * 92}]] {
+        set y [expr {$band_y + $side * 90}]
+        hwire m1 $y $start $guard_end 40
+        via 1 [expr {$start + $dir * 36}] $y
+        via 1 [expr {$guard_end - $dir * 36}] $y
+    }
+
+    # Descend to the gate between the PMOS cells
+    vwire m2 $pin_x $pin_y $band_y 56
+
+    # Join the offset switch: up from its pad on m3, across on m1 under a cover
+    set side [expr {$gate_x > $switch_x ? 1 : -1}]
+    vwire m3 $switch_x $switch_y $link_y 60
+    stack $switch_x $link_y 1 3
+    hwire m1 $link_y $switch_x $gate_x 46
+    rect m2 [expr {$switch_x + $side * 90}] [expr {$link_y - 60}] $gate_x [expr {$link_y + 60}]
+}
+
+puts "layout: gate routes"
+lassign [dict get $amp gate] pin_x pin_y
+gate_route $gate_x(p) [list $pin_x $pin_y] $array_y $band_y $gate_switch(p) $link_y
+gate_route $gate_x(n) [list [expr {-$pin_x}] $pin_y] $array_y $band_y $gate_switch(n) $link_y
 
 # Place the amplifiers' capacitors beside the array, one column a capacitor, feet on its foot line
 load hosic_capacitors

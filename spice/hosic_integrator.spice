@@ -52,22 +52,22 @@ xsrdp sp R_ENB sp VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 a
 xsrdn sn R_ENB sn VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
 
 * Offset storage: C_H of eight 100 fF units, gate shorted to its own output in reset
-xchp1 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchp2 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchp3 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchp4 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchp5 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchp6 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchp7 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchp8 sp gp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn1 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn2 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn3 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn4 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn5 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn6 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn7 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xchn8 sn gn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp1 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp2 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp3 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp4 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp5 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp6 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp7 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchp8 gp sp sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn1 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn2 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn3 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn4 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn5 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn6 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn7 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xchn8 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 xshp gp VOUTP RE_EN RE_ENB VDD VSS hosic_switch
 xshn gn VOUTN RE_EN RE_ENB VDD VSS hosic_switch
 
