@@ -288,3 +288,23 @@ Via pads at the foot of a capacitor column
    The via stacks that take a column's spines down to m2 sat 0.2 um below
    its lowest unit, which broke met3.2, the 0.4 um spacing of wide m3 and
    capm.11. The spines now end 2 um below the lowest unit.
+
+Gate coupled to its own output
+   On the first drawn core a +0.7 V conversion read 1904 at tt, 16 LSB low,
+   where the schematic read 1921. Each gate node coupled by about 21.5 fF
+   to nets that follow its output (the outer plates of C2 and C3, VOUTP),
+   and the N half differently from the P half. The amplifier holds its gate
+   still, so the summing node fell by 2.5 percent of every output step, and
+   the charge that this left on C1 made the integrator leak. The gate wiring
+   is now shielded and C_H has its top plate on the gate. Extraction gives
+   1.2 fF from each gate to its output, and the code is 1916 at tt.
+
+Memory of a large output step
+   With the gates shielded, a ten-cycle run of the extracted core at +0.7 V
+   still moves the differential output about 7.4 mV too far in the cycle
+   after each digit-0 cycle, whose output step is +0.35 V, and the steady
+   steps are then equal again. The schematic core shows no such memory.
+   Sampling on C1 bottom plates that must travel 0.35 V, and coupling from
+   the output-tied plates onto nodes that are reset each cycle, are the
+   suspects. The cause is not found yet, and the code rows of the extracted
+   core stand on the pending list.

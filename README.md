@@ -14,6 +14,14 @@ common-mode feedback (C_M = C2/6) senses the output common mode every cycle,
 and the top plates of the two C1 capacitors are tied while they sample, so
 the input common mode is rejected.
 
+The amplifier is built for low noise, because the noise that C_H freezes
+when the gate short opens enters every code of a conversion undivided. A
+48/1 µm lvt input device in weak inversion carries most of the noise, the
+reference, mirror and sink devices are long and weak, VBN is filtered in
+hosic_bias, Cc is 2.1 pF and C_H 0.8 pF. A 0.9 pF output capacitor and a
+75 µA sink keep the first transfer after reset from running away, so every
+transfer settles inside phase 2.
+
 ```
                   φ1: VIN or own output          tie on φ1e
  VINP ─┐                                 ┌──────── to the N half's C1 top plate
@@ -67,33 +75,27 @@ The rows not met yet, and the parts not built yet, are listed in
 hosic_integrator with the kit's device generators and writes
 `build/gds/hosic_integrator.gds`. Nothing drawn is committed. The
 capacitor array is on top: C1, C2 and C3 of 75 fF units, C_H of 100 fF
-units and C_M of 25 fF units, for both halves, in one common-centroid 8 by 6
-core with a ring of dummies, mirrored about the centre line. Each
-amplifier's Miller capacitor and output load stand beside the array as two
-columns of 12.1 um units. Below them one channel of m3 tracks joins
-everything. Under the channel are the 28 transmission gates in two banks
-with the summing-node switches between them, and at the bottom the two
-amplifier halves, mirrored. The N half's nets run below a VSS track of the
-channel and the P half's above it, and the phase lines take the bottom of
-the channel, away from the summing nodes. The amplifier is drawn from the
-device table at the top of the script, so you change its sizes there.
+units and C_M of 25 fF units, for both halves, in one common-centroid core
+with a ring of dummies, mirrored about the centre line. Each amplifier's
+Miller capacitor and output load stand beside the array as columns of
+12.1 µm units. Below them one channel of m3 tracks joins everything. Under
+the channel are the 28 transmission gates in two banks with the
+summing-node switches between them, and at the bottom the two amplifier
+halves, mirrored. The N half's nets run below a VSS track of the channel and
+the P half's above it, and the phase lines take the bottom of the channel,
+away from the summing nodes. The gate wiring of each half is shielded from
+the plates that follow its output, and C_H has its top plate on the gate.
+The amplifier is drawn from the device table at the top of the script, so
+you change its sizes there.
 
 ![hosic_integrator](doc/plots/hosic_integrator_layout.png)
 
-`signoff run signoff/hosic_integrator.toml` signs off the drawn core alone:
-
-| Check | Result |
-|---|---|
-| DRC, KLayout deck and Magic | no errors |
-| LVS against the integrator, amplifier and switch netlists | 259 devices and 39 ports match |
-| Extraction | 2.8 pF of wiring capacitance (C only) |
-| Reset-loop phase margin of the extracted core, tt, ss_cold, ff_hot | 66.3, 73.0, 58.3° (at least 55°) |
-| Planted layout fault, swapped gate enables | caught by LVS |
-| Size | 194.73 by 183.71 µm (35,762 µm²) |
-
-The other rows of the specification still simulate the schematic of
-hosic_integrator, because `signoff/hosic.toml` does not list its layout
-yet. The run record is `doc/runs/hosic_integrator_layout.txt`.
+`signoff run signoff/hosic_integrator.toml` signs off the drawn core alone
+(DRC in KLayout and Magic, LVS, extraction, the reset-loop margin of the
+extracted core, and the planted layout fault). `signoff/hosic.toml` lists
+the core with its layout, so every row of the converter simulates the
+extracted core (capacitance only) together with the schematics of the other
+blocks. The run record is `doc/runs/hosic_integrator_layout.txt`.
 
 ## Set-up and use
 
