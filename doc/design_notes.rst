@@ -289,22 +289,38 @@ Via pads at the foot of a capacitor column
    its lowest unit, which broke met3.2, the 0.4 um spacing of wide m3 and
    capm.11. The spines now end 2 um below the lowest unit.
 
-Gate coupled to its own output
-   On the first drawn core a +0.7 V conversion read 1904 at tt, 16 LSB low,
-   where the schematic read 1921. Each gate node coupled by about 21.5 fF
-   to nets that follow its output (the outer plates of C2 and C3, VOUTP),
-   and the N half differently from the P half. The amplifier holds its gate
-   still, so the summing node fell by 2.5 percent of every output step, and
-   the charge that this left on C1 made the integrator leak. The gate wiring
-   is now shielded and C_H has its top plate on the gate. Extraction gives
-   1.2 fF from each gate to its output, and the code is 1916 at tt.
+Amplifier gate coupled to the outputs
+   The first extracted core read 1904 for +0.7 V, against 1920 ideal and 1921
+   on the schematic. The gate was the bottom plate of C_H, and its tracks ran
+   beside the outer plates of C2 and C3 in the array gaps, beside VOUTP in
+   the channel and beside the zero node in the corridor. gp coupled by 8.9 fF
+   to x2p, 8.7 fF to x3p, 3.9 fF to VOUTP and 3.9 fF to the zero node, and gn
+   had other neighbours (ombn, oman, VOUTN and the zero node), so the halves
+   did not match. Because the amplifier holds its gate still, the summing
+   node took -21.5/857 of every output step (4.4 mV as VOUTP rose 167 mV),
+   much as with a gain of 40, and each cycle left that charge on C1.
+   The gate is now the top plate of C_H, over the summing node's bottom
+   plate. Each half's C_H stands on its own side of the array in two columns
+   whose gate plates face one gap, between rows of dummies, and in that gap
+   the gate track runs between two VSS tracks. Below the array the gate runs
+   on m1 under an m2 cover of VSS, down through the channel and along a band
+   above the amplifier between m1 guards, and drops onto M1 between M7 and
+   M5, where only bias and internal amplifier nodes cross it. The offset
+   switch joins it under the cover, and a VSS wall on m2 and m3 parts that
+   switch from the next one. Each gate now couples by 1.27 fF to nets that
+   follow an output and by 1.32 fF to RE_EN and RE_ENB, and the halves are
+   mirror images. The wiring gives only 0.10 and 0.28 fF of that, and the
+   rest lies between the offset switch's own terminals.
 
-Memory of a large output step
-   With the gates shielded, a ten-cycle run of the extracted core at +0.7 V
-   still moves the differential output about 7.4 mV too far in the cycle
-   after each digit-0 cycle, whose output step is +0.35 V, and the steady
-   steps are then equal again. The schematic core shows no such memory.
-   Sampling on C1 bottom plates that must travel 0.35 V, and coupling from
-   the output-tied plates onto nodes that are reset each cycle, are the
-   suspects. The cause is not found yet, and the code rows of the extracted
-   core stand on the pending list.
+Offset switch's own capacitance on the gate
+   With the gate shielded, the +0.7 V conversion reads 1916 (-4 LSB), within
+   the row but not yet at the schematic's 1921. A run of the same deck that
+   also saved the summing nodes and gates shows where it comes from. Each
+   large output step (0.35 V differential) still moves the summing nodes
+   apart by 0.64 mV at the end of phase 2, 0.58 mV of it across C_H, which
+   is 1.4 fF a side against the 857 fF at the gate. Before the fix it was
+   6.4 mV, and on the schematic 0.02 mV. Most of that 1.4 fF is the 1.17 fF
+   between the strips and bars of the offset switch itself (xshp, xshn),
+   which no routing removes. Near this code a fF from gate to output costs
+   about 3 LSB, well above the 0.8 LSB that the first layout suggested, so
+   the next step is an offset switch with less capacitance across it.

@@ -315,8 +315,8 @@ proc switch_cell {} {
     vwire m2 $xl $yl_n $yl_p 52
     stack $xl $yl_p 2 4
 
-    # Add the pad of B; the pad of A is added where the cell is placed, since a gate's switch
-    # leaves A on m3
+    # Add the pad of B. The pad of A is added where the cell is placed, because the gate's
+    # switch leaves A on m3.
     via 3 $xb $yb_p
     save hosic_switch
     lassign [dict get $n ring] bx1 - bx2 -
@@ -1028,6 +1028,8 @@ foreach trunk $trunks {
 }
 set switch_pitch [expr {[dict get $switch x2] - [dict get $switch x1]}]
 set switch_first [expr {$corridor_left - [u 0.6] - [dict get $switch x2]}]
+
+# Leave room for a VSS wall between the gate's switch and the next one
 set gate_switch_gap [u 1.5]
 set switch_last [expr {$switch_first - ([llength $switches_p] / 5 - 1) * $switch_pitch - $gate_switch_gap}]
 

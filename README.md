@@ -36,38 +36,48 @@ transfer settles inside phase 2.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet),
-simulated in ngspice with the kit's models. None comes from an extracted
-layout or from the model, which are not built yet. The run that made each
-figure is named beside it.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+f1463a8, on 2026-12-20 (`signoff run` on `signoff/hosic.toml` and
+`signoff/hosic_integrator.toml`). The integrator core is simulated from its
+extracted layout (capacitance only), and the bias, ladder, comparators and
+logic from their schematics, so the Source column reads extracted core for
+every converter figure. No figure comes from the model, which is not built
+yet. Corners are listed as tt, ss_cold, ss_hot, ff_hot.
 
-The figures come from one run of `.ci/run` on a clean clone of commit
-50fe982, on 2026-12-19 (`signoff run signoff/hosic.toml`, verdict SIGNOFF
-OPEN). That whole CI run took about 18 minutes on 8 cores. Benches are
-named as in `signoff/hosic.toml`.
+| Row of the specification | Limit | Result | Bench | Source |
+|---|---|---|---|---|
+| Midscale fit: code at 0 V against the line through -0.7 and +0.7 V, tt | ±2 LSB | 0 LSB (codes 132, 1024, 1916) | linearity | extracted core |
+| +0.7 V conversion against its ideal code 1920 | ±4 LSB | -4, -3, -2, -4 LSB (codes 1916, 1917, 1918, 1916) | convert | extracted core |
+| Supply power over a conversion, tt | 0.6 mW | 0.456 mW | linearity | extracted core |
+| Amplifier DC gain over 0.5 to 1.3 V | 72 dB min | 91.4, 94.9, 86.7, 89.4 dB | amp_gain | extracted core |
+| Phase margin, differential loop | 55° min | 86.3, 89.9, 85.7, 83.3° | stability | extracted core |
+| Phase margin, common-mode loop | 55° min | 85.8, 91.1, 85.7, 82.1° | stability | extracted core |
+| Phase margin, reset loop | 55° min | 67.2, 74.0, 66.6, 59.1° | stability | extracted core |
+| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | OFFSET_FIG | offset | extracted core |
+| Output common-mode error after a full-scale conversion | ±60 mV | CM_FIG | cm_drift | extracted core |
+| Settling error at the end of phase 2 (own row) | 0.195 mV | 0.039, 0.040, 0.136, 0.036 mV | settling | extracted core |
+| -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | LAG_FIG | cm_drift | extracted core |
+| HI comparator threshold (own row) | 100 to 300 mV | 190.8, 191.7, 191.3, 191.7 mV | comparator | schematic |
+| LO comparator threshold (own row) | -300 to -100 mV | -190.8, -191.7, -191.3, -191.7 mV | comparator | schematic |
+| Thresholds over 30 mismatch samples, tt (own rows) | as above | THR_MM | comparator | schematic |
+| Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 1.83 ns | comparator | schematic |
+| Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.374, 0.262, 0.292 LSB | noise | extracted core |
+| Reset-loop margin of the core alone, tt, ss_cold, ff_hot | 55° min | CORE_PM | core_loops (hosic_integrator.toml) | extracted core |
+| ENOB, comparator offset tolerance, model agreement, INL | | not measured | model | not built yet |
+| Sequencer bench, reset, flow | | not measured | sequencer, flow | not built yet |
 
-| Row of the specification | Limit | Result | Where | Bench | Source |
-|---|---|---|---|---|---|
-| Midscale fit: code at 0 V against the line through -0.7 and +0.7 V | ±2 LSB | 0 LSB (codes 127, 1024, 1921) | tt | linearity | schematic |
-| +0.7 V conversion against its ideal code 1920 | ±4 LSB | +1, -1, -2, +1 LSB (codes 1921, 1919, 1918, 1921) | tt, ss_cold, ss_hot, ff_hot | convert | schematic |
-| Supply power over a conversion | 0.6 mW | 0.253 mW | tt | linearity | schematic |
-| Amplifier DC gain over 0.5 to 1.3 V | 72 dB min | 80.0 dB worst (83.0, 83.1, 81.0, 80.0) | ff_hot worst | amp_gain | schematic |
-| Phase margin, differential loop | 55° min | 85.4° worst (93.0, 101.5, 95.4, 85.4) | ff_hot worst | stability | schematic |
-| Phase margin, common-mode loop | 55° min | 84.9° worst (94.5, 105.7, 97.8, 84.9) | ff_hot worst | stability | schematic |
-| Phase margin, reset loop | 55° min | 71.7° worst (81.4, 77.5, 80.1, 71.7) | ff_hot worst | stability | schematic |
-| Offset after storage, 3σ of 30 mismatch samples | ±1.5 mV | -1.11 to +1.21 mV | tt | offset | schematic |
-| Output common-mode error after a full-scale conversion | ±60 mV | -2.7, -1.7, +0.1, +15.8 mV | tt, ss_cold, ss_hot, ff_hot | cm_drift | schematic |
-| -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | -1, +1, +1, -1 LSB | tt, ss_cold, ss_hot, ff_hot | cm_drift | schematic |
-| Input noise, stretch | 0.4 LSB | 1.35, 1.05, 1.38, 1.54 LSB, missed | tt, ss_cold, ss_hot, ff_hot | noise (.noise estimate) | schematic |
-| ENOB, comparator offset tolerance, model agreement, INL | | not measured | | model | not built yet |
-| Sequencer bench, reset, flow | | not measured | | sequencer, flow | not built yet |
+The noise figure is an estimate from .noise of three static phases, since
+ngspice has no periodic noise analysis. The noise budget of 0.35 LSB is met
+at every corner but ss_cold, where the transfer phase adds more noise on the
+extracted core than on the schematic (0.236 LSB there).
 
-The full-scale conversion in `cm_drift` reads 2047 at every corner but
-ss_hot (2046). All loops have a low-frequency phase within 3° of zero, so
-none of them is positive.
+On the extracted core every +0.7 V code lies 1 to 5 LSB below the schematic
+one, which still meets the row, because a cycle that follows a large output
+step moves the output about 7.4 mV too far (doc/design_notes.rst). The rows
+not met yet, and the parts not built yet, are listed in `signoff/pending`,
+which CI prints at the end of every run.
 
-The rows not met yet, and the parts not built yet, are listed in
-`signoff/pending`, which CI prints at the end of every run.
+CI_TIME
 
 ## Integrator layout
 
