@@ -53,13 +53,13 @@ yet. Corners are listed as tt, ss_cold, ss_hot, ff_hot.
 | Phase margin, differential loop | 55° min | 86.3, 89.9, 85.7, 83.3° | stability | extracted core |
 | Phase margin, common-mode loop | 55° min | 85.8, 91.1, 85.7, 82.1° | stability | extracted core |
 | Phase margin, reset loop | 55° min | 67.2, 74.0, 66.6, 59.1° | stability | extracted core |
-| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | OFFSET_FIG | offset | extracted core |
+| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.67 mV about a mean of -0.14 mV (samples -0.65 to +0.35 mV) | offset | extracted core |
 | Output common-mode error after a full-scale conversion | ±60 mV | CM_FIG | cm_drift | extracted core |
 | Settling error at the end of phase 2 (own row) | 0.195 mV | 0.039, 0.040, 0.136, 0.036 mV | settling | extracted core |
 | -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | LAG_FIG | cm_drift | extracted core |
 | HI comparator threshold (own row) | 100 to 300 mV | 190.8, 191.7, 191.3, 191.7 mV | comparator | schematic |
 | LO comparator threshold (own row) | -300 to -100 mV | -190.8, -191.7, -191.3, -191.7 mV | comparator | schematic |
-| Thresholds over 30 mismatch samples, tt (own rows) | as above | THR_MM | comparator | schematic |
+| Thresholds over 30 mismatch samples, tt (own rows) | as above | HI 178.3 to 205.9 mV, LO -203.1 to -171.0 mV | comparator | schematic |
 | Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 1.83 ns | comparator | schematic |
 | Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.374, 0.262, 0.292 LSB | noise | extracted core |
 | Reset-loop margin of the core alone, tt, ss_cold, ff_hot | 55° min | CORE_PM | core_loops (hosic_integrator.toml) | extracted core |
@@ -71,9 +71,11 @@ ngspice has no periodic noise analysis. The noise budget of 0.35 LSB is met
 at every corner but ss_cold, where the transfer phase adds more noise on the
 extracted core than on the schematic (0.236 LSB there).
 
-On the extracted core every +0.7 V code lies 1 to 5 LSB below the schematic
-one, which still meets the row, because a cycle that follows a large output
-step moves the output about 7.4 mV too far (doc/design_notes.rst). The rows
+On the extracted core every +0.7 V code lies 1 to 5 LSB below the
+schematic one, which still meets the row. The offset switch holds about
+1.2 fF between its own terminals, so each gate follows its output slightly
+and the summing nodes move apart by 0.64 mV on each large output step
+(doc/design_notes.rst, Layout). The rows
 not met yet, and the parts not built yet, are listed in `signoff/pending`,
 which CI prints at the end of every run.
 
