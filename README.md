@@ -37,8 +37,8 @@ transfer settles inside phase 2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-f1463a8, on 2026-12-20 (`signoff run` on `signoff/hosic.toml` and
-`signoff/hosic_integrator.toml`). The integrator core is simulated from its
+f1463a8, on 2026-12-20 (`signoff run signoff/hosic.toml`), and from
+`signoff run signoff/hosic_integrator.toml` in the same clone afterwards. The integrator core is simulated from its
 extracted layout (capacitance only), and the bias, ladder, comparators and
 logic from their schematics, so the Source column reads extracted core for
 every converter figure. No figure comes from the model, which is not built
@@ -54,15 +54,15 @@ yet. Corners are listed as tt, ss_cold, ss_hot, ff_hot.
 | Phase margin, common-mode loop | 55° min | 85.8, 91.1, 85.7, 82.1° | stability | extracted core |
 | Phase margin, reset loop | 55° min | 67.2, 74.0, 66.6, 59.1° | stability | extracted core |
 | Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.67 mV about a mean of -0.14 mV (samples -0.65 to +0.35 mV) | offset | extracted core |
-| Output common-mode error after a full-scale conversion | ±60 mV | CM_FIG | cm_drift | extracted core |
+| Output common-mode error after a full-scale conversion | ±60 mV | +0.6, +10.0, +9.8, -2.9 mV | cm_drift | extracted core |
 | Settling error at the end of phase 2 (own row) | 0.195 mV | 0.039, 0.040, 0.136, 0.036 mV | settling | extracted core |
-| -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | LAG_FIG | cm_drift | extracted core |
+| -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | +4, +3, +2, +4 LSB (codes 132, 131, 130, 132) | cm_drift | extracted core |
 | HI comparator threshold (own row) | 100 to 300 mV | 190.8, 191.7, 191.3, 191.7 mV | comparator | schematic |
 | LO comparator threshold (own row) | -300 to -100 mV | -190.8, -191.7, -191.3, -191.7 mV | comparator | schematic |
 | Thresholds over 30 mismatch samples, tt (own rows) | as above | HI 178.3 to 205.9 mV, LO -203.1 to -171.0 mV | comparator | schematic |
 | Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 1.83 ns | comparator | schematic |
 | Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.374, 0.262, 0.292 LSB | noise | extracted core |
-| Reset-loop margin of the core alone, tt, ss_cold, ff_hot | 55° min | CORE_PM | core_loops (hosic_integrator.toml) | extracted core |
+| Reset-loop margin of the core alone, tt, ss_cold, ff_hot | 55° min | 67.2, 74.0, 59.1° | core_loops (hosic_integrator.toml) | extracted core |
 | ENOB, comparator offset tolerance, model agreement, INL | | not measured | model | not built yet |
 | Sequencer bench, reset, flow | | not measured | sequencer, flow | not built yet |
 
@@ -79,7 +79,21 @@ and the summing nodes move apart by 0.64 mV on each large output step
 not met yet, and the parts not built yet, are listed in `signoff/pending`,
 which CI prints at the end of every run.
 
-CI_TIME
+The full-scale conversion in `cm_drift` reads 2044, 2045, 2046 and 2045.
+
+That CI run took 63.7 minutes of wall time and 288 minutes of user CPU time
+on 8 cores, with two other simulations sharing the machine for most of it.
+Its verdict was SIGNOFF FAIL, for one reason only: `signoff/pending` still
+listed `code_at_corners` and `lag_code`, which the run met at every corner,
+and signoff fails a pending row under which nothing fails. Both rows are
+off the list since. Every other failed item was on the list, so the
+configuration reads SIGNOFF OPEN with this list. Because `make test` stops
+at the first failing configuration, `signoff/hosic_integrator.toml` ran
+afterwards by hand in the same clone (SIGNOFF PASS, 29 s). A clean-clone
+run of the corrected list was not made. Each whole conversion on the
+extracted core takes about 15 to 20 minutes of CPU, and `cm_drift`, with
+two conversions in one deck, is the longest path, so on a 2-core machine CI
+would take well over 120 minutes.
 
 ## Integrator layout
 
