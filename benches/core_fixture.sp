@@ -16,9 +16,11 @@ rphi2 phi2_source phi2 1k
 rphic phic_source phic 1k
 
 * Bias, logic and core
-* With no comparator the latches keep their reset digit, so the DAC applies VCM.
+* The comparator outputs hold the latches in their reset digit (HIP and LON low), so the DAC applies VCM.
+* With all four high the latches keep a state only in a transient: an operating point may find them
+* metastable at mid-rail, with both DAC switches of a side half on.
 xbias vdd 0 ibias vbn vbnc vbpc hosic_bias
-xlogic vdd 0 phir phire phi1 phi1e phi2 phic mode vdd vdd vdd vdd
+xlogic vdd 0 phir phire phi1 phi1e phi2 phic mode 0 vdd vdd 0
 + strobe cmphi cmplo r_en r_enb re_en re_enb i1_en i1_enb c1_en c1_enb tie_en tie_enb
 + p2_en p2_enb cmr_en cmr_enb m_en m_enb mo_en mo_enb dp_en dp_enb dn_en dn_enb dz_en dz_enb hosic_logic
 xcore vdd 0 inp inn refp refn cm sum voutp voutn aoutp aoutn vbn vbnc vbpc

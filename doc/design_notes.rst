@@ -83,7 +83,10 @@ Nulling resistor that spread the noise
    about gm1 times the excess resistance above its zero. In reset this
    spreads the amplifier's noise to about 100 MHz and puts the resistor's
    own noise on OUT. With 4.7 kOhm the estimate was 0.53 LSB at tt, with
-   2.9 kOhm 0.40 LSB. R1 is 2.2 kOhm, near 1/gm of M9.
+   2.9 kOhm 0.40 LSB. R1 was first 2.2 kOhm, near 1/gm of M9. It is now
+   3.2 kOhm (see "Gate short as a T"), which the later noise runs show
+   costs no noise in the final amplifier: 0.283 and 0.322 LSB at tt and
+   ff_hot on the schematic, against 0.280 and 0.322 with 2.2 kOhm.
 
 Switch noise on the gate
    Once the amplifier was quiet, a large part of the gate noise came from the
@@ -210,6 +213,20 @@ Both comparator outputs dip near the trip point
    NAND latches still end in the right state, because the losing input
    releases while the winning one is held low.
 
+Latches metastable in the static testbenches
+   The noise estimate of the extracted core read 0.374 LSB at ss_cold,
+   with 0.31 LSB from the transfer phase against 0.06 LSB on the schematic.
+   Its output spectrum fell as 1/f below 100 kHz, and the largest
+   contributions were the flicker noise of the NMOS in the CMPHI and CMPLO
+   latch gates (590 and 513 uV at the output) and of the DAC enable gates.
+   The fixture tied all four comparator outputs high, so in an operating
+   point the latches had no state of their own: at ss_cold the solver left
+   both at 0.676 V, with both DAC enables of a side half on. The fixture
+   now holds HIP and LON low, the levels that keep the reset digit, and the
+   same run reads 0.209 LSB at ss_cold, 0.052 LSB of it from the cycles.
+   The amplifier, gain, margin, offset and settling benches share that
+   fixture and were rerun in the next CI run.
+
 Gain beyond the resolution of the gain testbench
    With 87 to 95 dB of gain the gate moves by about 1 uV across a 100 mV
    step of the output, and at ss_hot one step read no change at all, so the
@@ -324,3 +341,22 @@ Offset switch's own capacitance on the gate
    which no routing removes. Near this code a fF from gate to output costs
    about 3 LSB, well above the 0.8 LSB that the first layout suggested, so
    the next step is an offset switch with less capacitance across it.
+
+Gate short as a T
+   To remove the offset switch's own capacitance from the gate, the gate
+   short became two switch cells in series, whose middle node a third cell
+   ties to VCM when PHIR falls, one slot after PHIRE has opened the series
+   pair. The gate's coupling to VOUTP fell from 1.21 fF to 0.015 fF, but
+   the extra series resistance in the reset loop took its margin at ff_hot
+   from 59.1 to 52.8 deg on the extracted core (the row asks 55). Two cells
+   in parallel on each side of the T gave 60.5 deg on the schematic, but
+   would have needed two gate switches in the row. Lengthening the nulling
+   resistor from 1.2 to 2.2 um (about 3.2 kOhm) moves its zero into the
+   left half plane near the reset crossover, and the extracted core now has
+   64.1 deg at ff_hot. The +0.7 V conversion at tt reads 1917 (-3 LSB),
+   one code better than with the single switch. What remains of the gap to
+   the schematic's 1921 is not gate coupling: the extracted core adds
+   15.4 fF across C1 (tp to bp), 15.0 fF across C2 (sp to x2p) and 9.2 fF
+   from x2p to C3's inner plate, so the capacitor ratios of the drawn core
+   differ from the schematic's by up to 3 percent.
+
