@@ -44,14 +44,17 @@ doc/plots/hosic_integrator_layout.png: $(LAYOUT) layout/plot.py
 unit:
 	tclsh tests/all.tcl
 
-# Every sign-off configuration, then the open items
+# Every sign-off configuration, then the open items; a failed configuration fails the target
+# only after the others have run and the list is printed
 signoff: netlists layout
-	@for config in $(CONFIGS); do \
+	@failed=""; \
+	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 test: unit signoff
 
@@ -81,6 +84,7 @@ plots: doc/plots/conversion.png
 
 doc/plots/conversion.png: netlists layout benches/trace.sp tools/plot_conversion.gp
 	signoff sim $(DESIGN) trace --corner tt --out build/signoff/trace
+	test -s build/signoff/trace/spec/trace/tt/trace.txt
 	gnuplot -e "trace='build/signoff/trace/spec/trace/tt/trace.txt'; output='$@'" tools/plot_conversion.gp
 
 clean:

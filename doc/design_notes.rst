@@ -83,10 +83,10 @@ Nulling resistor that spread the noise
    about gm1 times the excess resistance above its zero. In reset this
    spreads the amplifier's noise to about 100 MHz and puts the resistor's
    own noise on OUT. With 4.7 kOhm the estimate was 0.53 LSB at tt, with
-   2.9 kOhm 0.40 LSB. R1 was first 2.2 kOhm, near 1/gm of M9. It is now
-   3.2 kOhm (see "Gate short as a T"), which the later noise runs show
-   costs no noise in the final amplifier: 0.283 and 0.322 LSB at tt and
-   ff_hot on the schematic, against 0.280 and 0.322 with 2.2 kOhm.
+   2.9 kOhm 0.40 LSB. R1 is 2.2 kOhm, near 1/gm of M9. (With the final
+   amplifier 3.2 kOhm gave 0.283 and 0.322 LSB at tt and ff_hot on the
+   schematic, against 0.280 and 0.322, but cost settling; see "Gate short
+   as a T".)
 
 Switch noise on the gate
    Once the amplifier was quiet, a large part of the gate noise came from the
@@ -344,19 +344,24 @@ Offset switch's own capacitance on the gate
 
 Gate short as a T
    To remove the offset switch's own capacitance from the gate, the gate
-   short became two switch cells in series, whose middle node a third cell
-   ties to VCM when PHIR falls, one slot after PHIRE has opened the series
-   pair. The gate's coupling to VOUTP fell from 1.21 fF to 0.015 fF, but
-   the extra series resistance in the reset loop took its margin at ff_hot
-   from 59.1 to 52.8 deg on the extracted core (the row asks 55). Two cells
-   in parallel on each side of the T gave 60.5 deg on the schematic, but
-   would have needed two gate switches in the row. Lengthening the nulling
-   resistor from 1.2 to 2.2 um (about 3.2 kOhm) moves its zero into the
-   left half plane near the reset crossover, and the extracted core now has
-   64.1 deg at ff_hot. The +0.7 V conversion at tt reads 1917 (-3 LSB),
-   one code better than with the single switch. What remains of the gap to
-   the schematic's 1921 is not gate coupling: the extracted core adds
-   15.4 fF across C1 (tp to bp), 15.0 fF across C2 (sp to x2p) and 9.2 fF
-   from x2p to C3's inner plate, so the capacitor ratios of the drawn core
-   differ from the schematic's by up to 3 percent.
-
+   short was tried as two switch cells in series, with a third that ties
+   their middle node to a reference when PHIR falls, one slot after PHIRE
+   has opened the pair. Drawn and extracted, the gate's coupling to VOUTP
+   fell from 1.21 fF to 0.015 fF, but the +0.7 V conversion at tt only
+   moved from 1916 to 1917, so most of the gap to the schematic's 1921 is
+   not gate coupling. The extra series resistance in the reset loop took
+   its margin at ff_hot from 59.1 to 52.8 deg on the extracted core (the
+   row asks 55). A nulling resistor of 3.2 kOhm (2.2 um) bought it back
+   (64.1 deg), but at the crossed corners with high res and cap its
+   lower zero left a slow tail: settling read 0.215 mV at tt_rc_high and
+   0.366 mV at ff_hot_rc_high against 0.195 mV. On the schematic, with the middle node at VSUM,
+   R1 of 1.2, 1.6 and 2.2 um gave a reset margin of 52.1, 56.9 and 63.4 deg at
+   ff_hot_lv and a settling error of 0.040, 0.067 and 0.125 mV at
+   ff_hot_rc_high, and the extracted core loses about 2.7 deg of the
+   margin and settles about three times worse, so no length served both.
+   With the middle node at VCM the gain testbench also read 67.6 dB at
+   ff_hot_lv, because that bench sweeps VCM and the middle node carried
+   the sweep to the gate through the off switch's leakage; at VSUM, within
+   60 mV of the gate, it read 86.7 dB. The single offset switch and the
+   2.2 kOhm resistor stay, and the code rows keep their figures of the
+   single switch.

@@ -148,7 +148,9 @@ found there, and each is now covered as below.
      - A quiet amplifier: a 48/1 µm lvt input in weak inversion carries the
        noise, the reference, mirror and sink devices are long and weak, VBN
        is filtered, Cc is 2.1 pF and C_H 0.8 pF. The estimate is 0.24 to
-       0.32 LSB on the schematic.
+       0.32 LSB on the schematic, and 0.21 to 0.29 LSB on the extracted
+       core at the four locked and the seven crossed corners, within the
+       0.35 LSB that the ENOB row needs.
      - Row ``input_noise`` at every corner, on the extracted core. The ENOB
        row is judged on the model, which stands on ``signoff/pending``.
    * - 2

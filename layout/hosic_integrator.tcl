@@ -17,7 +17,7 @@ set amp_devices {
 
 # List its nulling resistor (width, length, ends) and MIM capacitors (side, units, plates)
 set amp_resistors {
-    R1 0.35 2.2 zero stage1
+    R1 0.35 1.2 zero stage1
 }
 set amp_capacitors {
     C1 12.1 7 zero OUT
@@ -920,9 +920,7 @@ proc cap_array {} {
 
 # List the transmission gates of each half, from the corridor outwards: name A B EN ENB
 set switches_p {
-    xshp   gp   mp    RE_EN  RE_ENB
-    xsop   mp   VOUTP RE_EN  RE_ENB
-    xsvp   mp   VCM   R_ENB  R_EN
+    xshp   gp   VOUTP RE_EN  RE_ENB
     xc2op  x2p  VOUTP R_ENB  R_EN
     xc2rp  x2p  VCM   R_EN   R_ENB
     xc3op  x3p  VOUTP MO_EN  MO_ENB
@@ -938,9 +936,7 @@ set switches_p {
     xdnp   bp   VREFN DN_EN  DN_ENB
 }
 set switches_n {
-    xshn   gn   mn    RE_EN  RE_ENB
-    xson   mn   VOUTN RE_EN  RE_ENB
-    xsvn   mn   VCM   R_ENB  R_EN
+    xshn   gn   VOUTN RE_EN  RE_ENB
     xc2on  x2n  VOUTN R_ENB  R_EN
     xc2rn  x2n  VCM   R_EN   R_ENB
     xc3on  x3n  VOUTN MO_EN  MO_ENB
@@ -975,7 +971,7 @@ set nswitches {
 # The gates of the summing-node switches take the lowest tracks, so their stubs are short, and the
 # summing nodes of the two halves run on either side of VSS, away from the phase lines.
 set main_tracks {
-    mp mn M_EN TIE_ENB TIE_EN P2_ENB P2_EN R_ENB R_EN CMR_EN CMR_ENB RE_EN RE_ENB MO_EN MO_ENB
+    M_EN TIE_ENB TIE_EN P2_ENB P2_EN R_ENB R_EN CMR_EN CMR_ENB RE_EN RE_ENB MO_EN MO_ENB
     I1_EN I1_ENB C1_EN C1_ENB DP_EN DP_ENB DZ_EN DZ_ENB DN_EN DN_ENB M_ENB
     VDD VREFP VREFN VCM VINP VINN zerop AOUTP VOUTP VOUTN AOUTN zeron
     x2n x3n oman ombn bn y3n imn tn sn VSS sp tp imp y3p bp ombp omap x3p x2p VSUM

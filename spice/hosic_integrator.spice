@@ -68,17 +68,8 @@ xchn5 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 xchn6 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 xchn7 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 xchn8 gn sn sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-* The gate short is a T: two switches in series, their middle node held at VCM once PHIR falls.
-* A single switch coupled its own 1.2 fF of terminal capacitance from the output to the gate,
-* which took a share of every output step onto C1 and cost about 3 LSB a fF near full scale.
-* The middle node floats for the slot between PHIRE and PHIR, so the gate sample is taken
-* before VCM reaches it.
-xshp gp mp RE_EN RE_ENB VDD VSS hosic_switch
-xsop mp VOUTP RE_EN RE_ENB VDD VSS hosic_switch
-xsvp mp VCM R_ENB R_EN VDD VSS hosic_switch
-xshn gn mn RE_EN RE_ENB VDD VSS hosic_switch
-xson mn VOUTN RE_EN RE_ENB VDD VSS hosic_switch
-xsvn mn VCM R_ENB R_EN VDD VSS hosic_switch
+xshp gp VOUTP RE_EN RE_ENB VDD VSS hosic_switch
+xshn gn VOUTN RE_EN RE_ENB VDD VSS hosic_switch
 
 * C2, four 75 fF units a half, outer plate at VCM in reset
 xc2p1 sp x2p sky130_fd_pr__cap_mim_m3_1 W=5.97 L=5.97 MF=1 m=1

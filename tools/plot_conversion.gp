@@ -5,8 +5,9 @@ set output output
 set xlabel "time (us)"
 set ylabel "output (V)"
 set grid
-set key top right
-set xrange [0:55]
+set key bottom center horizontal
+set title "Integrator outputs over one +0.7 V conversion at tt, extracted core"
+set xrange [0:56.5]
 set yrange [0.3:1.5]
 set arrow from 53.2,0.3 to 53.2,1.5 nohead dashtype 2 linecolor rgb "gray50"
 set label "cyclic" at 53.4,1.45 font "sans,8"

@@ -210,14 +210,14 @@ T {The reset sample on C_H is set by M1 and the compensation, so M1 is large and
 device runs at low gm/Id. M10's 75 uA and C2 keep the first transfer after reset from running away. With 65 uA
 the kick through C1 lifts OUT, M1's current grows, stage1 cuts M9 off, and the transfer misses phase 2 at ss_cold.} -420 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1150 -240 0 0 {name=R1
-L=2.2
+L=1.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1150 -270 0 1 {name=l41 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 1150 -210 0 1 {name=l42 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1130 -240 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {about 3.2 kOhm, above 1/gm of M9: a left-half-plane zero near the reset crossover} 1090 -195 0 0 0.25 0.25 {}
+T {about 2.2 kOhm, near 1/gm of M9} 1090 -195 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -60 0 0 {name=C1 model=cap_mim_m3_1 W=12.1 L=12.1 MF=7 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 -90 0 1 {name=l44 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1150 -30 0 1 {name=l45 sig_type=std_logic lab=OUT}

@@ -127,7 +127,9 @@ blocks. The run record is `doc/runs/hosic_integrator_layout.txt`.
 
 HOSIC needs the tools of this kind of machine: ngspice 45, xschem, Magic,
 Tcl with tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a last line of `SIGNOFF PASS` from
+project's sign-off command. `make layout-plot` also needs KLayout, and
+`make plots` gnuplot (Debian's gnuplot-nox), which CI does not install
+because it draws no plot. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
@@ -144,8 +146,10 @@ Two commands do all the set-up on a fresh machine:
 shortest bench of every block at the crossed corners), `make input-cm` (a
 conversion with the input common mode 10 mV above VCM), `make unit` (the
 tcltest suites alone), `make layout` (draws the integrator core with Magic
-into `build/gds/hosic_integrator.gds`) and `make layout-plot` (redraws
-`doc/plots/hosic_integrator_layout.png` with KLayout). The design-time runs
+into `build/gds/hosic_integrator.gds`), `make layout-plot` (redraws
+`doc/plots/hosic_integrator_layout.png` with KLayout) and `make plots`
+(one +0.7 V conversion at tt on the extracted core, drawn by gnuplot into
+`doc/plots/conversion.png`). The design-time runs
 come from `runs/hosic_design.toml`, which CI does not run. Its rows restate
 the specification's limits and the project's own rows without mismatch, so
 that every figure is judged.
