@@ -365,3 +365,20 @@ Gate short as a T
    60 mV of the gate, it read 86.7 dB. The single offset switch and the
    2.2 kOhm resistor stay, and the code rows keep their figures of the
    single switch.
+
+Code error of the extracted core
+   The +0.7 V conversion at tt reads 1916 on the extracted core and 1921
+   on the schematic. Runs of the same deck with classes of the extracted
+   capacitors deleted from the core's netlist (made by hand from one run
+   folder of signoff sim signoff/hosic.toml convert --corner tt, not a
+   project script) read: all deleted +1 LSB, every coupling between two
+   signal nets deleted 0, every capacitor to VSS or VDD deleted -5, those
+   on the summing nodes and C1 top plates deleted -6, on the gates -3, on
+   the outputs -3, on the plates of C2 and C3 -4. A second set of such
+   runs split the couplings between signal nets: those with a phase or
+   enable line deleted -1, those with a DAC enable alone -3, those between
+   the other (analog) nets -5, those between the two halves -4, and those
+   on the C1 bottom plates -5. About three codes come from the phase and
+   enable lines, one of them from the DAC enables, and the analog
+   couplings pull the other way by about one. Which lines and which
+   nodes carry it was not traced further.

@@ -177,8 +177,10 @@ found there, and each is now covered as below.
      - The run of finding 3 with the input common mode 10 mV off VCM was
        never made.
      - medium
-     - The run was made with the converter as it stood.
-     - ``doc/runs/input_common_mode.txt``.
+     - The run was made with the first amplifier on the schematic, and
+       again with the quiet amplifier on the extracted core (code 1916,
+       output common-mode error +0.012 mV).
+     - ``doc/runs/input_common_mode.txt`` (``make input-cm``).
    * - 5
      - A clean-clone CI run took 54 minutes, and the work to come adds more.
      - medium

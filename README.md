@@ -37,12 +37,13 @@ transfer settles inside phase 2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-f1463a8, on 2026-12-20 (`signoff run signoff/hosic.toml`), and from
-`signoff run signoff/hosic_integrator.toml` in the same clone afterwards. The integrator core is simulated from its
-extracted layout (capacitance only), and the bias, ladder, comparators and
-logic from their schematics, so the Source column reads extracted core for
-every converter figure. No figure comes from the model, which is not built
-yet. Corners are listed as tt, ss_cold, ss_hot, ff_hot.
+2c4c747, on 2026-12-20 (`signoff run signoff/hosic.toml`, then
+`signoff run signoff/hosic_integrator.toml` in the same run). The integrator
+core is simulated from its extracted layout (capacitance only), and the
+bias, ladder, comparators and logic from their schematics, so the Source
+column reads extracted core for every converter figure. No figure comes
+from the model, which is not built yet. Corners are listed as tt, ss_cold,
+ss_hot, ff_hot.
 
 | Row of the specification | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -50,8 +51,8 @@ yet. Corners are listed as tt, ss_cold, ss_hot, ff_hot.
 | +0.7 V conversion against its ideal code 1920 | ±4 LSB | -4, -3, -2, -4 LSB (codes 1916, 1917, 1918, 1916) | convert | extracted core |
 | Supply power over a conversion, tt | 0.6 mW | 0.456 mW | linearity | extracted core |
 | Amplifier DC gain over 0.5 to 1.3 V | 72 dB min | 91.4, 94.9, 86.7, 89.4 dB | amp_gain | extracted core |
-| Phase margin, differential loop | 55° min | 86.3, 89.9, 85.7, 83.3° | stability | extracted core |
-| Phase margin, common-mode loop | 55° min | 85.8, 91.1, 85.7, 82.1° | stability | extracted core |
+| Phase margin, differential loop | 55° min | 86.3, 87.6, 85.7, 83.3° | stability | extracted core |
+| Phase margin, common-mode loop | 55° min | 85.8, 88.6, 85.7, 82.1° | stability | extracted core |
 | Phase margin, reset loop | 55° min | 67.2, 74.0, 66.6, 59.1° | stability | extracted core |
 | Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.67 mV about a mean of -0.14 mV (samples -0.65 to +0.35 mV) | offset | extracted core |
 | Output common-mode error after a full-scale conversion | ±60 mV | +0.6, +10.0, +9.8, -2.9 mV | cm_drift | extracted core |
@@ -61,39 +62,47 @@ yet. Corners are listed as tt, ss_cold, ss_hot, ff_hot.
 | LO comparator threshold (own row) | -300 to -100 mV | -190.8, -191.7, -191.3, -191.7 mV | comparator | schematic |
 | Thresholds over 30 mismatch samples, tt (own rows) | as above | HI 178.3 to 205.9 mV, LO -203.1 to -171.0 mV | comparator | schematic |
 | Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 1.83 ns | comparator | schematic |
-| Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.374, 0.262, 0.292 LSB | noise | extracted core |
+| Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.209, 0.262, 0.292 LSB | noise | extracted core |
 | Reset-loop margin of the core alone, tt, ss_cold, ff_hot | 55° min | 67.2, 74.0, 59.1° | core_loops (hosic_integrator.toml) | extracted core |
 | ENOB, comparator offset tolerance, model agreement, INL | | not measured | model | not built yet |
 | Sequencer bench, reset, flow | | not measured | sequencer, flow | not built yet |
 
 The noise figure is an estimate from .noise of three static phases, since
-ngspice has no periodic noise analysis. The noise budget of 0.35 LSB is met
-at every corner but ss_cold, where the transfer phase adds more noise on the
-extracted core than on the schematic (0.236 LSB there).
+ngspice has no periodic noise analysis. It meets the noise budget of
+0.35 LSB that the ENOB row needs at every locked corner, and at every
+crossed corner of `make crossed` (0.216 to 0.290 LSB,
+`doc/runs/crossed_corners.txt`).
 
-On the extracted core every +0.7 V code lies 1 to 5 LSB below the
-schematic one, which still meets the row. The offset switch holds about
-1.2 fF between its own terminals, so each gate follows its output slightly
-and the summing nodes move apart by 0.64 mV on each large output step
-(doc/design_notes.rst, Layout). The rows
-not met yet, and the parts not built yet, are listed in `signoff/pending`,
-which CI prints at the end of every run.
+On the extracted core every +0.7 V code lies 3 to 5 LSB below the
+schematic one, which still meets the row at the locked corners. At the
+crossed corner of typical transistors with low res and cap it reads 1915
+(-5 LSB), which `signoff/pending` lists. Runs with classes of extracted
+capacitors deleted show that the error comes from many couplings between
+signal nets together, most of it from the phase and enable lines
+(doc/design_notes.rst, Layout). The rows not met yet, and the parts not
+built yet, are listed in `signoff/pending`, which CI prints at the end of
+every run.
 
 The full-scale conversion in `cm_drift` reads 2044, 2045, 2046 and 2045.
 
-That CI run took 63.7 minutes of wall time and 288 minutes of user CPU time
-on 8 cores, with two other simulations sharing the machine for most of it.
-Its verdict was SIGNOFF FAIL, for one reason only: `signoff/pending` still
-listed `code_at_corners` and `lag_code`, which the run met at every corner,
-and signoff fails a pending row under which nothing fails. Both rows are
-off the list since. Every other failed item was on the list, so the
-configuration reads SIGNOFF OPEN with this list. Because `make test` stops
-at the first failing configuration, `signoff/hosic_integrator.toml` ran
-afterwards by hand in the same clone (SIGNOFF PASS, 29 s). A clean-clone
-run of the corrected list was not made. Each whole conversion on the
-extracted core takes about 15 to 20 minutes of CPU, and `cm_drift`, with
-two conversions in one deck, is the longest path, so on a 2-core machine CI
-would take well over 120 minutes.
+![Integrator outputs over one +0.7 V conversion](doc/plots/conversion.png)
+
+The integrator outputs of one +0.7 V conversion at tt on the extracted
+core, from `make plots` (the trace bench of `runs/hosic_design.toml`, run
+on 2026-12-20 on the circuit of commit 2c4c747). The first two cycles are
+reset after the supply ramp, the 128 incremental cycles follow, and the
+last five are cyclic.
+
+That CI run took 41.5 minutes of wall time and 228 minutes of user CPU time
+(13,671 s) on 8 cores, with one other simulation beside it for its first
+25 minutes and five for its last three. Both configurations gave their
+verdicts: SIGNOFF OPEN for `signoff/hosic.toml`, with every failed item on
+the pending list, and SIGNOFF PASS for `signoff/hosic_integrator.toml`.
+The 15 whole conversions on the extracted core (convert, linearity and the
+two-conversion decks of `cm_drift`) take almost all of the CPU time, and
+the `cm_drift` decks are the longest path. On a 2-core machine the CPU time
+alone would need about 114 minutes, so CI would reach the 120 minutes
+there; the design-time runs of `runs/hosic_design.toml` stay out of CI.
 
 ## Integrator layout
 
