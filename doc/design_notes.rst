@@ -354,9 +354,10 @@ Gate short as a T
    row asks 55). A nulling resistor of 3.2 kOhm (2.2 um) bought it back
    (64.1 deg), but at the crossed corners with high res and cap its
    lower zero left a slow tail: settling read 0.215 mV at tt_rc_high and
-   0.366 mV at ff_hot_rc_high against 0.195 mV. On the schematic, with the middle node at VSUM,
-   R1 of 1.2, 1.6 and 2.2 um gave a reset margin of 52.1, 56.9 and 63.4 deg at
-   ff_hot_lv and a settling error of 0.040, 0.067 and 0.125 mV at
+   0.366 mV at ff_hot_rc_high against 0.195 mV. On the schematic, with
+   the middle node at VSUM, R1 of 1.2, 1.6 and 2.2 um gave a reset margin
+   of 52.1, 56.9 and 63.4 deg at ff_hot_lv and a settling error of 0.040,
+   0.067 and 0.125 mV at
    ff_hot_rc_high, and the extracted core loses about 2.7 deg of the
    margin and settles about three times worse, so no length served both.
    With the middle node at VCM the gain testbench also read 67.6 dB at
