@@ -82,10 +82,12 @@ input-cm: netlists layout
 # Integrator outputs of one +0.7 V conversion at tt, from the extracted core
 plots: doc/plots/conversion.png
 
+TRACE := build/signoff/trace/spec/trace/tt/trace.txt
+
 doc/plots/conversion.png: netlists layout benches/trace.sp tools/plot_conversion.gp
 	signoff sim $(DESIGN) trace --corner tt --out build/signoff/trace
-	test -s build/signoff/trace/spec/trace/tt/trace.txt
-	gnuplot -e "trace='build/signoff/trace/spec/trace/tt/trace.txt'; output='$@'" tools/plot_conversion.gp
+	test -s $(TRACE)
+	gnuplot -e "trace='$(TRACE)'; output='$@'" tools/plot_conversion.gp
 
 clean:
 	rm -rf build
