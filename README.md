@@ -73,7 +73,7 @@ ngspice has no periodic noise analysis. It meets the noise budget of
 crossed corner of `make crossed` (0.216 to 0.290 LSB,
 `doc/runs/crossed_corners.txt`).
 
-On the extracted core every +0.7 V code lies 3 to 5 LSB below the
+On the extracted core every +0.7 V code lies 1 to 5 LSB below the
 schematic one, which still meets the row at the locked corners. At the
 crossed corner of typical transistors with low res and cap it reads 1915
 (-5 LSB), which `signoff/pending` lists. Runs with classes of extracted
