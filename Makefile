@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT := build/gds/hosic_integrator.gds
 HOME ?= /tmp
 
-.PHONY: all netlists layout layout-plot plots test unit signoff convert pilot switch-ron crossed input-cm clean
+.PHONY: all netlists layout layout-plot plots model-plots test unit signoff convert pilot switch-ron crossed input-cm sequencer flow clean
 
 all: netlists layout
 
@@ -88,6 +88,25 @@ doc/plots/conversion.png: netlists layout benches/trace.sp tools/plot_conversion
 	signoff sim $(DESIGN) trace --corner tt --out build/signoff/trace
 	test -s $(TRACE)
 	gnuplot -e "trace='$(TRACE)'; output='$@'" tools/plot_conversion.gp
+
+# Sequencer benches in Icarus
+sequencer:
+	signoff sim signoff/hosic.toml sequencer
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	signoff sim signoff/hosic.toml flow
+
+# Model INL and DNL at typical and at the worst corner, and its spectrum at typical
+MODEL_WORST ?= ff_hot
+MODEL_RUNS := build/signoff/model_plots/spec/model
+
+model-plots: netlists layout tools/plot_model.gp
+	signoff sim signoff/hosic.toml model --corner tt,$(MODEL_WORST) -j 2 --out build/signoff/model_plots
+	test -s $(MODEL_RUNS)/tt/inl.txt && test -s $(MODEL_RUNS)/$(MODEL_WORST)/inl.txt
+	gnuplot -e "typical='$(MODEL_RUNS)/tt/inl.txt'; worst='$(MODEL_RUNS)/$(MODEL_WORST)/inl.txt'; \
+	    worst_name='$(MODEL_WORST)'; spectrum='$(MODEL_RUNS)/tt/spectrum.txt'; \
+	    linearity='doc/plots/model_linearity.png'; output_spectrum='doc/plots/model_spectrum.png'" tools/plot_model.gp
 
 clean:
 	rm -rf build

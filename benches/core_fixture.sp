@@ -15,12 +15,21 @@ rphi1e phi1e_source phi1e 1k
 rphi2 phi2_source phi2 1k
 rphic phic_source phic 1k
 
+* Comparator outputs, held at a digit
+* They hold the latches at the digit of the parameter digit (0 by default, HIP and LON low), so the
+* DAC applies VCM, VREFP or VREFN after reset. With all four high the latches keep a state only in a
+* transient: an operating point may find them metastable at mid-rail, with both DAC switches of a
+* side half on.
+.param digit=0
+.param digit_hi={digit > 0 ? 1 : 0} digit_lo={digit < 0 ? 1 : 0}
+ehip hip 0 vdd 0 {digit_hi}
+ehin hin 0 vdd 0 {1 - digit_hi}
+elop lop 0 vdd 0 {1 - digit_lo}
+elon lon 0 vdd 0 {digit_lo}
+
 * Bias, logic and core
-* The comparator outputs hold the latches in their reset digit (HIP and LON low), so the DAC applies VCM.
-* With all four high the latches keep a state only in a transient: an operating point may find them
-* metastable at mid-rail, with both DAC switches of a side half on.
 xbias vdd 0 ibias vbn vbnc vbpc hosic_bias
-xlogic vdd 0 phir phire phi1 phi1e phi2 phic mode 0 vdd vdd 0
+xlogic vdd 0 phir phire phi1 phi1e phi2 phic mode hip hin lop lon
 + strobe cmphi cmplo r_en r_enb re_en re_enb i1_en i1_enb c1_en c1_enb tie_en tie_enb
 + p2_en p2_enb cmr_en cmr_enb m_en m_enb mo_en mo_enb dp_en dp_enb dn_en dn_enb dz_en dz_enb hosic_logic
 xcore vdd 0 inp inn refp refn cm sum voutp voutn aoutp aoutn vbn vbnc vbpc

@@ -3,6 +3,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools hosic.tcl]
+source [file join $root tools model.tcl]
+source [file join $root tools measure.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VREF} {
     if {![info exists env($name)]} {
@@ -47,6 +49,23 @@ foreach {name vin} $inputs {
     lappend running [open [list |sh -c {ngspice -b "$1" > "$2" 2>&1; echo "ngspice exit $?" >> "$2"} sh $deck $log] r]
 }
 
+# Convert the same inputs with the model meanwhile, noise off
+if {[catch {
+    lassign [model::parameters $folder] parameters
+    set parameters [dict replace $parameters noise_reset 0.0 noise_cycle 0.0]
+    set channel [open [file join $folder model_inputs.txt] w]
+    foreach {name vin} $inputs {
+        puts $channel $vin
+    }
+    close $channel
+    set program [model::build $folder icarus]
+    set model_codes [measure::read_codes [model::convert $program $folder model_points $parameters 1 \
+        [list +signal=list +inputs=[file join $folder model_inputs.txt]]]]
+} message]} {
+    puts stderr "Error: the model: $message"
+    exit 1
+}
+
 # Wait for each one to end
 foreach channel $running {
     read $channel
@@ -81,4 +100,12 @@ foreach {name vin} $inputs {
 }
 
 puts "midscale_error_lsb = [hosic::midscale_error $codes]"
+
+# Compare the model's codes with the transistors'
+set differences {}
+foreach {name vin} $inputs model_code $model_codes {
+    puts "model_code_$name = $model_code"
+    lappend differences [expr {abs($model_code - [dict get $codes $vin])}]
+}
+puts "model_diff_lsb = [hosic::largest $differences]"
 puts "supply_mw = [hosic::largest $powers]"

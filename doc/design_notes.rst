@@ -383,3 +383,53 @@ Code error of the extracted core
    enable lines, one of them from the DAC enables, and the analog
    couplings pull the other way by about one. Which lines and which
    nodes carry it was not traced further.
+
+Model
+-----
+
+Decision read before the transfer
+   The strobe rises on the clock edge that ends phase 2, so in the first
+   model the comparators and the charge transfer woke on the same event.
+   Icarus happened to move the charge first, Verilator decided first on the
+   old output, and 1625 of the 2048 code centres came out wrong in
+   Verilator. The comparators now read the output 1 ns after the strobe
+   edge and latch 1 ns later, as the StrongARM does, and both simulators
+   give the ideal code at every centre.
+
+First transfer after reset
+   Read from the first transfer after reset, the DAC looked 2.6 % stronger
+   than the input (0.5015 against 0.4889 per volt at tt). In reset the C1
+   bottom plates rest at VCM, so the first phase 2 also moves the charge of
+   their couplings to the summing node, which later cycles take back in
+   phase 1. The model's block run reads the second transfer, which gives
+   the DAC 0.3 % above the input.
+
+DAC cases at the edge of the swing
+   Two transfers of a digit with no input carry the outputs to 0.5 V and
+   1.3 V. The DAC levels read there put the model's -0.7 V code 2 LSB from
+   the transistor code. Each DAC case now takes +0.7 V or -0.7 V in, which
+   leaves about 50 mV a transfer, and the difference is 1 LSB
+   (doc/attempts/model_agreement-1.txt and -2.txt).
+
+Offset tolerance and code centres
+   The model's codes lie about 3 LSB above the ideal ones at tt, so the
+   ideal centre of a code is not the centre of the model's code, and a
+   100 mV comparator offset moved hundreds of them. The bench now takes
+   each code's centre from a slow ramp of the model itself, and tests only
+   codes whose neighbours the ramp also reached, since the ramp's ends cut
+   the outermost codes short. With the noise on, and the same draws in
+   every run, a draw that moves a conversion off the centre lets the offset
+   move a transition across it, so that count is printed apart as
+   offset_code_changes_noisy (doc/attempts/comparator_offset_tolerance-1.txt
+   to -3).
+
+Gain from a DC sweep
+   A DC sweep of the gate's level shift with the tolerances needed for
+   microvolt gate steps fell back to gmin stepping at almost every point
+   and had not finished after three minutes. The model's gain run now finds
+   the operating point at each of nine output levels and reads the gain
+   from an AC run at 0.1 Hz, in about 50 s. It reads 99.0 to 100.9 dB at tt
+   (100 Hz already lies above the amplifier's first pole), higher than the
+   91.4 dB least gain of the amp_gain bench, which reads gate steps during a
+   slow charge ramp. Why the two differ was not traced. The leak that
+   either figure gives moves a code by far less than an LSB.

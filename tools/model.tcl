@@ -1,0 +1,382 @@
+# HOSIC model parameters and runs
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable sources {model/hosic_model_tb.sv model/hosic_adc_model.sv rtl/hosic_seq.sv}
+}
+
+# Check that a signoff run set the environment
+proc model::require_environment {names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set; run this bench from signoff"
+        }
+    }
+}
+
+# Read a whole file
+proc model::slurp {path} {
+    if {![file readable $path]} {
+        error "$path can't be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a deck that takes the corner, the kit cells and the netlist, then a bench file
+proc model::write_deck {folder name bench} {
+    global env
+    variable root
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel "* HOSIC model block run $name"
+    puts $channel ".include \"$env(SIGNOFF_HEADER)\""
+    puts $channel ".include \"$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\""
+    puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $channel $bench
+    close $channel
+    return $path
+}
+
+# Run one deck and return its log, failing on any simulator error
+proc model::simulate {folder name} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    puts "simulating $name"
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $name ($message); see $log"
+    }
+    set text [slurp $log]
+    if {[regexp -line {^.*(Error|Timestep too small|aborted|doAnalyses).*$} $text line]} {
+        error "$name failed: $line"
+    }
+    return $text
+}
+
+# Read every NAME = NUMBER printed in a log
+proc model::printed {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            set found $value
+        }
+    }
+    if {![string is double -strict $found]} {
+        error "no number printed for $name"
+    }
+    return $found
+}
+
+# Collect the capacitors of the integrator's summing nodes from the netlist
+# Drawn capacitors count by the nets of their plates. Extracted couplings from a summing node add to
+# C1 where they reach the bottom plate, to the feedback capacitance where they reach the output side of
+# C2 or the output, and to the summing node's own load otherwise.
+proc model::capacitor_roles {netlist} {
+    set text [slurp $netlist]
+    set inside 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+hosic_integrator\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            break
+        }
+        if {$inside} {
+            if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+                lset lines end "[lindex $lines end] $rest"
+            } else {
+                lappend lines $line
+            }
+        }
+    }
+    if {!$inside} {
+        error "$netlist holds no hosic_integrator"
+    }
+
+    set units {}
+    set couplings {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^x} [lindex $words 0]] && [lsearch -nocase $words sky130_fd_pr__cap_mim_m3_1] == 3} {
+            set size {}
+            foreach word [lrange $words 4 end] {
+                if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                    dict set size [string tolower $key] $value
+                }
+            }
+            foreach key {w l} {
+                if {![dict exists $size $key]} {
+                    error "capacitor without $key: $line"
+                }
+            }
+            set multiple 1
+            foreach key {m mf mult} {
+                if {[dict exists $size $key]} {
+                    set multiple [expr {$multiple * [dict get $size $key]}]
+                }
+            }
+            lappend units [list [lsort [lrange $words 1 2]] [dict get $size w] [dict get $size l] $multiple]
+        } elseif {[regexp -nocase {^c} [lindex $words 0]] && [llength $words] >= 4} {
+            set value [lindex $words 3]
+            if {![string is double -strict $value]} {
+                error "capacitor value is not a number: $line"
+            }
+            lappend couplings [list [lrange $words 1 2] $value]
+        }
+    }
+    if {![llength $units]} {
+        error "$netlist holds no drawn capacitors in hosic_integrator"
+    }
+    return [list $units $couplings]
+}
+
+# Measure the drawn capacitor sizes with the corner's models
+proc model::unit_values {folder units} {
+    set sizes [lsort -unique [lmap unit $units {lrange $unit 1 2}]]
+    set lines {}
+    set index 0
+    foreach size $sizes {
+        lassign $size width length
+        lappend lines "vunit$index plate$index 0 dc 0 ac 1"
+        lappend lines "xunit$index plate$index 0 sky130_fd_pr__cap_mim_m3_1 w=$width l=$length"
+        incr index
+    }
+    lappend lines ".control" "ac lin 1 1meg 1meg"
+    for {set index 0} {$index < [llength $sizes]} {incr index} {
+        lappend lines "let unit$index = -imag(i(vunit$index))/(2*pi*1e6)" "print unit$index"
+    }
+    lappend lines ".endc" ".end"
+    write_deck $folder capacitors [join $lines \n]
+    set text [simulate $folder capacitors]
+
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*unit(\d+)\s*=\s*(\S+)} $line -> number value]} {
+            dict set values [lindex $sizes $number] $value
+        }
+    }
+    foreach size $sizes {
+        if {![dict exists $values $size] || [dict get $values $size] <= 0} {
+            error "no capacitance measured for a $size unit"
+        }
+    }
+    return $values
+}
+
+# Sum the capacitors of each half by role
+proc model::capacitors {folder netlist} {
+    lassign [capacitor_roles $netlist] units couplings
+    set values [unit_values $folder $units]
+    set total {}
+    foreach half {p n} {
+        foreach role {c1 c2 c3 cm csum} {
+            dict set total ${role}_$half 0.0
+        }
+    }
+    foreach unit $units {
+        lassign $unit nets width length multiple
+        set value [expr {$multiple * [dict get $values [list $width $length]]}]
+        foreach half {p n} {
+            set role ""
+            switch -- $nets [list \
+                [lsort [list b$half t$half]] {set role c1} \
+                [lsort [list s$half x2$half]] {set role c2} \
+                [lsort [list x3$half y3$half]] {set role c3} \
+                [lsort [list im$half oma$half]] {set role cm} \
+                [lsort [list im$half omb$half]] {set role cm}]
+            if {$role ne ""} {
+                dict set total ${role}_$half [expr {[dict get $total ${role}_$half] + $value}]
+            }
+        }
+    }
+    foreach coupling $couplings {
+        lassign $coupling nets value
+        foreach half {p n} {
+            set position [lsearch -exact $nets s$half]
+            if {$position < 0} {
+                continue
+            }
+            set other [lindex $nets [expr {1 - $position}]]
+            set output [string toupper "vout$half"]
+            if {$other eq "b$half"} {
+                set role c1
+            } elseif {$other in [list x2$half x3$half $output [string toupper "aout$half"]]} {
+                set role c2
+            } else {
+                set role csum
+            }
+            dict set total ${role}_$half [expr {[dict get $total ${role}_$half] + $value}]
+        }
+    }
+    foreach half {p n} {
+        foreach role {c1 c2 c3 cm} {
+            if {[dict get $total ${role}_$half] <= 0} {
+                error "no $role capacitor found for the $half half"
+            }
+        }
+    }
+    return $total
+}
+
+# Read the gain table of the DC operating points
+proc model::gain_table {text} {
+    set table {}
+    foreach line [split $text \n] {
+        if {[regexp {^gain p (\d+) (\S+) (\S+)\s*$} $line -> index level gain]} {
+            if {![string is double -strict $gain] || $gain <= 0} {
+                error "garbled gain line: $line"
+            }
+            if {abs($level - (0.5 + 0.1 * $index)) > 0.005} {
+                error "gain point $index landed at $level V"
+            }
+            dict set table gain_$index $gain
+        }
+    }
+    if {[dict size $table] != 9} {
+        error "the gain run gave [dict size $table] of its 9 points"
+    }
+    return $table
+}
+
+# Read the differential outputs of the transfer cases
+proc model::transfer_outputs {text} {
+    set outputs {}
+    foreach line [split $text \n] {
+        if {[regexp {^transfer (\d+) (\d+) (\S+)\s*$} $line -> case cycle value]} {
+            if {![string is double -strict $value]} {
+                error "garbled transfer line: $line"
+            }
+            dict set outputs $case,$cycle [expr {$value * 1e-6}]
+        }
+    }
+    foreach case {0 1 2 3} {
+        foreach cycle {1 2 3 4 5} {
+            if {![dict exists $outputs $case,$cycle]} {
+                error "the transfer run gave no output for case $case at cycle $cycle"
+            }
+        }
+    }
+    return $outputs
+}
+
+# Turn the transfer cases into DAC levels and offset
+# The second transfer of each case is used, because the first after reset starts with the C1 bottom
+# plates at VCM and moves extra charge through their couplings. Differences from the case with no
+# input and digit 0 remove the offset, and ratios to the 150 mV input remove the gain. The DAC cases
+# take +0.7 V and -0.7 V in, so each DAC level is what is left of the step after that input.
+proc model::transfer_levels {outputs vref} {
+    set step [expr {[dict get $outputs 0,3] - [dict get $outputs 0,2]}]
+    set input [expr {([dict get $outputs 3,3] - [dict get $outputs 3,2] - $step) / 0.15}]
+    if {$input <= 0} {
+        error "the 150 mV input moved the output by $input V per volt"
+    }
+    set positive [expr {[dict get $outputs 1,3] - [dict get $outputs 1,2] - $step}]
+    set negative [expr {[dict get $outputs 2,3] - [dict get $outputs 2,2] - $step}]
+    set levels [dict create \
+        dac_pos [expr {(0.7 - $positive / $input) / $vref}] \
+        dac_neg [expr {(-0.7 - $negative / $input) / $vref}] \
+        offset [expr {$step / $input}] \
+        lambda_measured $input]
+
+    # Cyclic gain of the residue left by the 150 mV input
+    set residue [expr {[dict get $outputs 3,3] - [dict get $outputs 0,3]}]
+    set doubled [expr {[dict get $outputs 3,4] - [dict get $outputs 0,4]}]
+    dict set levels cyclic_gain_measured [expr {$doubled / $residue}]
+    return $levels
+}
+
+# Run the block runs of one corner and return the model's parameters
+proc model::parameters {folder} {
+    global env
+    variable root
+    set vref $env(SIGNOFF_VREF)
+    set parameters [capacitors $folder $env(SIGNOFF_NETLIST)]
+
+    # Gain over the output swing
+    write_deck $folder gain ".include \"$root/benches/model_gain.sp\""
+    set text [simulate $folder gain]
+    set parameters [dict merge $parameters [gain_table $text]]
+
+    # DAC levels and offset
+    write_deck $folder transfer ".include \"$root/benches/model_transfer.sp\""
+    set text [simulate $folder transfer]
+    set levels [transfer_levels [transfer_outputs $text] $vref]
+    set checks [dict create lambda_measured [dict get $levels lambda_measured] \
+        cyclic_gain_measured [dict get $levels cyclic_gain_measured]]
+    foreach name {dac_pos dac_neg offset} {
+        dict set parameters $name [dict get $levels $name]
+    }
+
+    # Settling error, as a fraction of the input step of each transfer
+    write_deck $folder settling ".include \"$root/benches/settling.sp\""
+    set text [simulate $folder settling]
+    set first [expr {-[printed $text first_error_mv] / 800.0}]
+    set full [expr {[printed $text full_error_mv] / 800.0}]
+    dict set parameters settle_error [expr {($first + $full) / 2.0}]
+
+    # Comparator trip points
+    write_deck $folder comparator ".include \"$root/benches/comparator.sp\""
+    set text [simulate $folder comparator]
+    dict set parameters threshold_hi [expr {[printed $text threshold_hi_mv] / 1000.0}]
+    dict set parameters threshold_lo [expr {[printed $text threshold_lo_mv] / 1000.0}]
+
+    # Noise, referred to the differential input
+    write_deck $folder noise ".include \"$root/benches/noise.sp\""
+    set text [simulate $folder noise]
+    set reset [printed $text reset_v]
+    set sample [printed $text sample_v]
+    set transfer [printed $text transfer_v]
+    dict set parameters noise_reset [expr {sqrt(2.0) * $reset}]
+    dict set parameters noise_cycle [expr {sqrt(2.0 * ($sample ** 2 + $transfer ** 2))}]
+
+    return [list $parameters $checks]
+}
+
+# Write a parameter file for the model
+proc model::write_parameters {path parameters} {
+    set channel [open $path w]
+    dict for {name value} $parameters {
+        puts $channel "$name $value"
+    }
+    close $channel
+    return $path
+}
+
+# Build the model's testbench, with Verilator for long records or Icarus for a few conversions
+proc model::build {folder {simulator verilator}} {
+    variable root
+    variable sources
+    set files [lmap source $sources {file join $root $source}]
+    set log [file join $folder $simulator.log]
+    puts "building the model with $simulator"
+    if {$simulator eq "verilator"} {
+        set directory [file join $folder verilated]
+        set command [list verilator --binary --timing -Wno-fatal -O3 --top-module hosic_model_tb -Mdir $directory {*}$files]
+        set program [list [file join $directory Vhosic_model_tb]]
+    } else {
+        set compiled [file join $folder model.vvp]
+        set command [list iverilog -g2012 -o $compiled {*}$files]
+        set program [list vvp -n $compiled]
+    }
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        error "$simulator failed ($message); see $log"
+    }
+    return $program
+}
+
+# Convert a signal with the model and return the path of its codes
+proc model::convert {program folder name parameters seed arguments} {
+    set parameter_file [write_parameters [file join $folder $name.params] $parameters]
+    set codes [file join $folder $name.codes]
+    puts "converting $name"
+    if {[catch {exec {*}$program +hosic_params=$parameter_file +hosic_seed=$seed +out=$codes {*}$arguments \
+            > [file join $folder $name.out] 2>@1} message]} {
+        error "the model failed on $name ($message); see [file join $folder $name.out]"
+    }
+    return $codes
+}
