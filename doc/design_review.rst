@@ -69,8 +69,10 @@ Findings of the first review
      - medium
      - The row counts changed codes on a ramp through the centre of every
        code, with each comparator 100 mV off, and allows none.
-     - Row ``comparator_offset_tolerance`` and its planted fault, both still
-       to come with the model.
+     - Row ``comparator_offset_tolerance`` of the model bench at every
+       corner, on the centres of the model's own codes with the noise off,
+       and ``tests/model.test``. The planted circuit fault
+       ``tests/faults/lo_latch_swapped.patch`` must fail row ``enob``.
    * - 7
      - Nothing forced the drawn core through DRC, LVS and extraction.
      - medium
@@ -96,10 +98,12 @@ Cases of the second reading
    * - 1
      - The noise sampled on C_H when the gate short opens stays for the whole
        conversion, so it is not divided by the square root of 128.
-     - fixed in the estimate, open for the model
+     - fixed
      - ``benches/noise.sp`` adds the reset sample undivided and the
-       sampling and transfer noise averaged over 128 cycles. The model's rule
-       stands on ``signoff/pending``.
+       sampling and transfer noise averaged over 128 cycles. The model draws
+       the reset sample once a conversion and the others every cycle;
+       ``tests/model.test`` holds 2 LSB of reset noise to a spread of 1.6 to
+       2.4 LSB and 2 LSB a cycle to less than 0.6 LSB.
    * - 2
      - C3 could carry the previous conversion's residue if mode were low in
        reset, and no testbench ran two conversions.
@@ -113,8 +117,10 @@ Cases of the second reading
        the stored offset is lost.
      - fixed
      - Port PHIRE drives the gate short and falls one slot (25 ns) before
-       PHIR, in the converter sources and in the offset testbench. The
-       sequencer's rule stands on ``signoff/pending``. The offset testbench
+       PHIR, in the converter sources, in the offset testbench and in
+       ``hosic_seq``, whose bench checks it in every conversion and catches
+       the planted fault ``tests/faults/sequencer_phire_late.patch``. The
+       offset testbench
        was run once more on a copy with PHIRE falling one slot after PHIR
        (30 mismatch samples at tt): the 3-sigma offset rose from 1.21 mV to
        37.9 mV. With both edges at once it stayed at 1.21 mV, because this
@@ -124,6 +130,8 @@ Cases of the second reading
      - fixed
      - Reset clears the CMPHI latch and sets the CMPLO latch, so the pair 0,
        1 (digit 0) is applied in cycle 2. The reconstruction counts it as d1.
+       The model clears its pair to 0, 1 in reset (``tests/model.test``),
+       and ``hosic_seq`` counts the pair as digit 0.
 
 Cases of the review of the first converter
 ------------------------------------------
@@ -151,8 +159,8 @@ found there, and each is now covered as below.
        0.32 LSB on the schematic, and 0.21 to 0.29 LSB on the extracted
        core at the four locked and the seven crossed corners, within the
        0.35 LSB that the ENOB row needs.
-     - Row ``input_noise`` at every corner, on the extracted core. The ENOB
-       row is judged on the model, which stands on ``signoff/pending``.
+     - Row ``input_noise`` at every corner, on the extracted core, and row
+       ``enob`` of the model, which carries that noise.
    * - 2
      - A low-noise amplifier failed to settle in the whole converter, and no
        testbench showed settling alone.
