@@ -10,9 +10,10 @@ XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memor
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/gds/hosic_integrator.gds
+COSIM := build/cosim/hosic_seq.vvp
 HOME ?= /tmp
 
-.PHONY: all netlists layout layout-plot plots model-plots test unit signoff convert pilot switch-ron crossed input-cm sequencer flow clean
+.PHONY: all netlists layout layout-plot plots model-plots test unit signoff convert pilot switch-ron crossed input-cm sequencer flow cosim clean
 
 all: netlists layout
 
@@ -40,13 +41,18 @@ layout-plot: doc/plots/hosic_integrator_layout.png
 doc/plots/hosic_integrator_layout.png: $(LAYOUT) layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) -rd png=$@
 
+# Compile the sequencer for the transistor run under d_cosim
+$(COSIM): rtl/hosic_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
 # Unit tests of the project's own scripts
 unit:
 	tclsh tests/all.tcl
 
 # Every sign-off configuration, then the open items; a failed configuration fails the target
 # only after the others have run and the list is printed
-signoff: netlists layout
+signoff: netlists layout $(COSIM)
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -88,6 +94,10 @@ doc/plots/conversion.png: netlists layout benches/trace.sp tools/plot_conversion
 	signoff sim $(DESIGN) trace --corner tt --out build/signoff/trace
 	test -s $(TRACE)
 	gnuplot -e "trace='$(TRACE)'; output='$@'" tools/plot_conversion.gp
+
+# One +0.35 V transistor conversion at tt driven by hosic_seq through d_cosim
+cosim: netlists layout $(COSIM)
+	signoff sim signoff/hosic.toml cosim --corner tt
 
 # Sequencer benches in Icarus
 sequencer:
