@@ -1,6 +1,6 @@
 # Model INL, DNL and spectrum
 # Called as: gnuplot -e "typical='...'; worst='...'; worst_name='...'; spectrum='...'; linearity='...'; output_spectrum='...'" tools/plot_model.gp
-set terminal pngcairo size 800,560 font "sans,10"
+set terminal pngcairo size 800,560 font "sans,10" noenhanced
 
 # Plot INL and DNL at typical and at the worst corner
 set output linearity
@@ -30,4 +30,4 @@ set xrange [0:2048]
 set yrange [-140:0]
 set key off
 set title "Model output spectrum at tt, 127 cycles in 4096 conversions at -0.45 dBFS, noise on"
-plot spectrum using 1:2 with impulses linecolor rgb "#1f5fa8"
+plot spectrum using 1:2 with lines linecolor rgb "#1f5fa8"
