@@ -1,6 +1,7 @@
 * HOSIC comparator thresholds and decision time
 
 .option noinit
+.include ../spice/hosic_decision.spice
 
 * Supply and references
 vvdd vdd_source 0 dc {vdd}
@@ -41,31 +42,23 @@ cloadna inna 0 0.4p
 cloadpb inpb 0 0.4p
 cloadnb innb 0 0.4p
 
-* Two converter slices: ladder, HI and LO comparators, strobe buffer and decision latches
+* Two converter slices: ladder and comparators of hosic_adc, strobe buffer and decision latches
 * Slice a measures HI and slice b measures LO, each with its partner as a load, as in hosic_adc.
 * The latches are those of hosic_logic, released from reset.
-xladdera refp refn thha thla 0 hosic_ladder
-xhia vdd 0 inpa inna thha thla strobea hipa hina hosic_comparator
-xloa vdd 0 inpa inna thla thha strobea lopa lona hosic_comparator
+xdecisiona vdd 0 refp refn inpa inna strobea hipa hina lopa lona hosic_decision
 xbufa phica 0 0 vdd vdd strobea sky130_fd_sc_hd__buf_4
 xlh1a hipa qha vdd 0 0 vdd vdd qhba sky130_fd_sc_hd__nand3_1
 xlh2a hina qhba 0 0 vdd vdd qha sky130_fd_sc_hd__nand2_1
 xll1a lona qlba vdd 0 0 vdd vdd qla sky130_fd_sc_hd__nand3_1
 xll2a lopa qla 0 0 vdd vdd qlba sky130_fd_sc_hd__nand2_1
-cwthha thha 0 15f
-cwthla thla 0 15f
 cwstrobea strobea 0 20f
 
-xladderb refp refn thhb thlb 0 hosic_ladder
-xhib vdd 0 inpb innb thhb thlb strobeb hipb hinb hosic_comparator
-xlob vdd 0 inpb innb thlb thhb strobeb lopb lonb hosic_comparator
+xdecisionb vdd 0 refp refn inpb innb strobeb hipb hinb lopb lonb hosic_decision
 xbufb phicb 0 0 vdd vdd strobeb sky130_fd_sc_hd__buf_4
 xlh1b hipb qhb vdd 0 0 vdd vdd qhbb sky130_fd_sc_hd__nand3_1
 xlh2b hinb qhbb 0 0 vdd vdd qhb sky130_fd_sc_hd__nand2_1
 xll1b lonb qlbb vdd 0 0 vdd vdd qlb sky130_fd_sc_hd__nand3_1
 xll2b lopb qlb 0 0 vdd vdd qlbb sky130_fd_sc_hd__nand2_1
-cwthhb thhb 0 15f
-cwthlb thlb 0 15f
 cwstrobeb strobeb 0 20f
 
 .control

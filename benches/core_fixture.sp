@@ -1,6 +1,7 @@
 * HOSIC integrator core fixture
 
 .include ../spice/hosic_integrator.spice
+.include ../spice/hosic_decision.spice
 .include ../spice/hosic_logic.spice
 
 .param t0=1.2u tcycle=400n
@@ -22,14 +23,14 @@ rphic phic_source phic 1k
 * side half on.
 .param digit=0
 .param digit_hi={digit > 0 ? 1 : 0} digit_lo={digit < 0 ? 1 : 0}
-ehip hip 0 vdd 0 {digit_hi}
-ehin hin 0 vdd 0 {1 - digit_hi}
-elop lop 0 vdd 0 {1 - digit_lo}
-elon lon 0 vdd 0 {digit_lo}
+ehip held_hip 0 vdd 0 {digit_hi}
+ehin held_hin 0 vdd 0 {1 - digit_hi}
+elop held_lop 0 vdd 0 {1 - digit_lo}
+elon held_lon 0 vdd 0 {digit_lo}
 
 * Bias, logic and core
 xbias vdd 0 ibias vbn vbnc vbpc hosic_bias
-xlogic vdd 0 phir phire phi1 phi1e phi2 phic mode hip hin lop lon
+xlogic vdd 0 phir phire phi1 phi1e phi2 phic mode held_hip held_hin held_lop held_lon
 + strobe cmphi cmplo r_en r_enb re_en re_enb i1_en i1_enb c1_en c1_enb tie_en tie_enb
 + p2_en p2_enb cmr_en cmr_enb m_en m_enb mo_en mo_enb dp_en dp_enb dn_en dn_enb dz_en dz_enb hosic_logic
 xcore vdd 0 inp inn refp refn cm sum voutp voutn aoutp aoutn vbn vbnc vbpc
@@ -41,9 +42,7 @@ vbrkp voutp aoutp 0
 vbrkn voutn aoutn 0
 
 * Comparators idle as the output load, with the threshold ladder
-xladder refp refn thh thl 0 hosic_ladder
-xcmphi vdd 0 voutp voutn thh thl 0 hip hin hosic_comparator
-xcmplo vdd 0 voutp voutn thl thh 0 lop lon hosic_comparator
+xdecision vdd 0 refp refn voutp voutn 0 hip hin lop lon hosic_decision
 
 * Output wiring to the comparators
 cwirep voutp 0 10f

@@ -433,3 +433,21 @@ Gain from a DC sweep
    91.4 dB least gain of the amp_gain bench, which reads gate steps during a
    slow charge ramp. Why the two differ was not traced. The leak that
    either figure gives moves a code by far less than an LSB.
+
+Digit sources on the comparator outputs
+   When the core fixture first held the latches at a chosen digit, its
+   voltage sources drove the nets hip, hin, lop and lon, which are also the
+   outputs of the idle comparators that load the integrator. The sources
+   held the comparators' reset devices against the rails in every core
+   testbench of one CI run. The sources now drive nets of their own, and
+   the idle comparators keep their outputs.
+
+A latch fault that stops the model bench
+   With the LO latch taking its comparator outputs the other way round, the
+   transfer block runs read the charge of the wrong digits, the model's
+   sine clips and the model bench stops, which sign-off does not count as a
+   catch. That fault stays planted and listed on ``signoff/pending``. The
+   comparator bench now instantiates ``hosic_decision``, the ladder and
+   comparators of ``hosic_adc``, so the thresholds that the model takes
+   follow the product's wiring, and a planted LO comparator wired to the
+   ladder taps the other way round moves the model's ENOB below its row.
