@@ -1,5 +1,7 @@
 # HOSIC model parameters and runs
 
+source [file join [file dirname [info script]] hosic.tcl]
+
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable sources {model/hosic_model_tb.sv model/hosic_adc_model.sv rtl/hosic_seq.sv}
@@ -54,20 +56,6 @@ proc model::simulate {folder name} {
         error "$name failed: $line"
     }
     return $text
-}
-
-# Read every NAME = NUMBER printed in a log
-proc model::printed {text name} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
-            set found $value
-        }
-    }
-    if {![string is double -strict $found]} {
-        error "no number printed for $name"
-    }
-    return $found
 }
 
 # Collect the capacitors of the integrator's summing nodes from the netlist
@@ -314,23 +302,23 @@ proc model::parameters {folder} {
 
     # Settling error, as a fraction of the input step of each transfer
     write_deck $folder settling ".include \"$root/benches/settling.sp\""
-    set text [simulate $folder settling]
-    set first [expr {-[printed $text first_error_mv] / 800.0}]
-    set full [expr {[printed $text full_error_mv] / 800.0}]
+    simulate $folder settling
+    set first [expr {-[hosic::log_value [file join $folder settling.log] first_error_mv] / 800.0}]
+    set full [expr {[hosic::log_value [file join $folder settling.log] full_error_mv] / 800.0}]
     dict set parameters settle_error [expr {($first + $full) / 2.0}]
 
     # Comparator trip points
     write_deck $folder comparator ".include \"$root/benches/comparator.sp\""
-    set text [simulate $folder comparator]
-    dict set parameters threshold_hi [expr {[printed $text threshold_hi_mv] / 1000.0}]
-    dict set parameters threshold_lo [expr {[printed $text threshold_lo_mv] / 1000.0}]
+    simulate $folder comparator
+    dict set parameters threshold_hi [expr {[hosic::log_value [file join $folder comparator.log] threshold_hi_mv] / 1000.0}]
+    dict set parameters threshold_lo [expr {[hosic::log_value [file join $folder comparator.log] threshold_lo_mv] / 1000.0}]
 
     # Noise, referred to the differential input
     write_deck $folder noise ".include \"$root/benches/noise.sp\""
-    set text [simulate $folder noise]
-    set reset [printed $text reset_v]
-    set sample [printed $text sample_v]
-    set transfer [printed $text transfer_v]
+    simulate $folder noise
+    set reset [hosic::log_value [file join $folder noise.log] reset_v]
+    set sample [hosic::log_value [file join $folder noise.log] sample_v]
+    set transfer [hosic::log_value [file join $folder noise.log] transfer_v]
     dict set parameters noise_reset [expr {sqrt(2.0) * $reset}]
     dict set parameters noise_cycle [expr {sqrt(2.0 * ($sample ** 2 + $transfer ** 2))}]
 
