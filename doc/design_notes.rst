@@ -449,5 +449,8 @@ A latch fault that stops the model bench
    catch. That fault stays planted and listed on ``signoff/pending``. The
    comparator bench now instantiates ``hosic_decision``, the ladder and
    comparators of ``hosic_adc``, so the thresholds that the model takes
-   follow the product's wiring, and a planted LO comparator wired to the
-   ladder taps the other way round moves the model's ENOB below its row.
+   follow the product's wiring. A planted LO comparator wired to the
+   ladder taps the other way round leaves the model's ENOB at 10.48 bits
+   at tt, because the testbench's search stops at 0 V and the digits
+   still overlap, but a 100 mV comparator offset then moves hundreds of
+   code centres, so that fault is caught by comparator_offset_tolerance.

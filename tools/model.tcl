@@ -44,7 +44,8 @@ proc model::write_deck {folder name bench} {
 }
 
 # Run one deck and return its log, failing on any simulator error
-proc model::simulate {folder name} {
+# A failed measure of a name in MAY_FAIL is no error, as in the bench's own may_fail list.
+proc model::simulate {folder name {may_fail {}}} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     puts "simulating $name"
@@ -52,8 +53,13 @@ proc model::simulate {folder name} {
         error "ngspice failed on $name ($message); see $log"
     }
     set text [slurp $log]
-    if {[regexp -line {^.*(Error|Timestep too small|aborted|doAnalyses).*$} $text line]} {
-        error "$name failed: $line"
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Error: measure\s+(\S+)} $line -> measure] && $measure in $may_fail} {
+            continue
+        }
+        if {[regexp {(Error|Timestep too small|aborted|doAnalyses)} $line]} {
+            error "$name failed: $line"
+        }
     }
     return $text
 }
@@ -309,7 +315,7 @@ proc model::parameters {folder} {
 
     # Comparator trip points
     write_deck $folder comparator ".include \"$root/benches/comparator.sp\""
-    simulate $folder comparator
+    simulate $folder comparator {win_hi_time win_lo_time lose_hi_time lose_lo_time}
     dict set parameters threshold_hi [expr {[hosic::log_value [file join $folder comparator.log] threshold_hi_mv] / 1000.0}]
     dict set parameters threshold_lo [expr {[hosic::log_value [file join $folder comparator.log] threshold_lo_mv] / 1000.0}]
 
