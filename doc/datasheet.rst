@@ -1,0 +1,316 @@
+HOSIC datasheet
+===============
+
+HOSIC is an 11-bit analog-to-digital converter for one channel of an X-ray
+line-scan readout chip, on SKY130 at 1.62 to 1.98 V and -40 to 85 °C. It
+converts a ±0.8 V differential input in 135 cycles of a 2.5 MHz clock
+(54 µs) with an incremental sigma-delta stage followed by a cyclic stage
+that reuses the same integrator. A new code is ready about 54 µs after
+each start, and you can start a conversion at any time.
+
+The converter has two parts that you place together:
+
+* ``hosic_adc``, the analog macro: a pseudo-differential switched-capacitor
+  integrator, two StrongARM comparators with a resistor ladder, two decision
+  latches and the DAC switches.
+* ``hosic_seq``, the sequencer in standard cells: it makes the phases from a
+  40 MHz clock, reads the decisions once a cycle and builds the code.
+
+Operation
+---------
+
+A conversion starts with two reset cycles, in which the amplifier offset is
+stored on C_H and both decision latches are cleared. In each of the 128
+incremental cycles that follow, C1 samples the input in phase 1 and moves
+its charge, less that of the DAC level, onto C2 + C3 in phase 2, with a
+gain of 0.5. The comparators then decide whether the differential output
+lies above +Vref/4, below -Vref/4 or between, and that digit sets the DAC
+level of the next cycle. In the five cyclic cycles C3 is switched out and
+C1 samples the integrator's own output, so each cycle doubles the residue
+less the DAC level and gives one more digit.
+
+The sequencer rebuilds the code from the 135 recorded decisions:
+
+.. code-block:: text
+
+   x = 1024 + 8·(d1 + … + d128) + 8·c0 + 4·c1 + 2·c2 + c3 + c4/2
+   code = clip(floor(x), 0, 2047)
+
+where each digit is +1, 0 or -1. The ideal code of an input Vin is
+floor((Vin + Vref)/LSB), with LSB = 2·Vref/2048 = 0.781 mV at Vref = 0.8 V.
+Because each digit has an overlap of one level, an offset of up to 100 mV on
+either comparator leaves a code unchanged when the input is at its centre.
+
+Ports
+-----
+
+``hosic_adc``:
+
+========================= ====== ============================ ==========================================
+Port                      Dir    Level                        Use
+========================= ====== ============================ ==========================================
+VDD, VSS                  supply 1.62 to 1.98 V               analog and logic supply
+VINP, VINN                in     0.9 V ± 0.4 V                differential input, tested through 500 Ω
+VREFP, VREFN, VCM         in     1.3, 0.5, 0.9 V              references, Vref = VREFP - VREFN
+VSUM                      in     0.5 V                        summing-node rest level
+IBIAS                     in     10 µA into a diode           bias current
+PHIR, PHIRE               in     CMOS                         reset, and offset storage on C_H
+PHI1, PHI1E               in     CMOS                         sampling, and the early end of the C1 tie
+PHI2                      in     CMOS                         charge transfer and DAC
+PHIC                      in     CMOS                         comparator strobe
+MODE                      in     CMOS                         high for incremental, low for cyclic
+CMPHI, CMPLO              out    CMOS                         latched decisions, Vd > +Vref/4 and Vd > -Vref/4
+========================= ====== ============================ ==========================================
+
+``hosic_seq``:
+
+============ ====== ====================================================================
+Port         Dir    Use
+============ ====== ====================================================================
+clk          in     40 MHz master clock
+rst_n        in     asynchronous reset, active low; released two clock edges after it rises
+start        in     starts a conversion; a start during a conversion restarts it
+cmphi, cmplo in     decisions from ``hosic_adc``
+phir … mode  out    the seven phases, each straight from a flip-flop
+code[10:0]   out    code of the last complete conversion
+done         out    one clock period high when code changes
+============ ====== ====================================================================
+
+The decision pair (cmphi, cmplo) reads (1, 1) for +1, (0, 1) for 0 and
+(0, 0) for -1. The pair (1, 0) cannot come from ordered thresholds and is
+taken as 0.
+
+Timing
+------
+
+One cycle is 16 slots of the 40 MHz clock (25 ns each). While idle the
+sequencer holds PHIR, PHIRE and MODE high and the other phases low, so the
+converter rests in reset with its latches cleared. The first two cycles of
+a conversion are reset, and PHIRE falls one slot before PHIR so that C_H is
+isolated before the summing node leaves VSUM. MODE stays high from the
+start of cycle 0 to the end of cycle 129.
+
+.. code-block:: text
+
+   slot        0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15
+               |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+   PHI1        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________________________
+   PHI1E       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____________________________
+   PHI2        ___________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____
+   PHIC        _____________________________________________‾‾‾
+   decision read by hosic_seq at the end of slot 15 ------------^
+
+   cycle       0       1       2      ...    129    130 ... 134
+   PHIR        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________________
+   PHIRE       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________________________________   (falls at slot 15 of cycle 1)
+   MODE        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________
+   PHI1 … PHIC                 cycles 2 to 134 as above
+
+A decision latched in slot 15 of cycle k sets the DAC in phase 2 of cycle
+k + 1. The sequencer samples the latches at the clock edge that ends slot
+15 of every cycle, 135 samples a conversion, and drops the last one. The
+code and a one-period done pulse follow at the end of cycle 134.
+
+When ``hosic_adc`` is driven from outside, feed each phase through about
+1 kΩ with edges of 1 ns or faster, as the testbenches do, and hold the
+input, references and bias steady through a conversion.
+
+Using the converter
+-------------------
+
+#. Supply 1.62 to 1.98 V, the references VREFP = 1.3 V, VREFN = 0.5 V,
+   VCM = 0.9 V and VSUM = 0.5 V, and 10 µA into IBIAS.
+#. Connect the seven phases of ``hosic_seq`` to ``hosic_adc`` and the two
+   decisions back, and clock ``hosic_seq`` at 40 MHz.
+#. Release rst_n, wait two clock periods, and raise start for one clock
+   period. Hold start high, or raise it again at done, to convert back to
+   back.
+#. Read code when done is high.
+
+Inputs beyond ±Vref clip: +1.0 V reads 2047 and -1.0 V reads 0, and the
+next conversion is correct because every conversion starts with reset.
+
+Performance
+-----------
+
+Every figure below comes from one run of ``.ci/run`` on a clean clone of
+commit 8a2faaa on 2026-12-20 (``signoff run signoff/hosic.toml`` and
+``signoff run signoff/hosic_integrator.toml``). Source says where a figure
+was measured: on the transistor converter with the integrator core
+extracted from its layout (capacitance only) and the other blocks from
+their schematics, on a block's schematic, on the real-number model with
+parameters from block runs of those netlists at the same corner, or on the
+sequencer's RTL and its sky130hd layout. Figures at four corners are listed
+as tt, ss_cold, ss_hot, ff_hot: tt is typical at 1.8 V and 27 °C, ss_cold
+and ss_hot are slow at 1.62 V and -40 or 85 °C with high resistors and
+capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 10 14
+
+   * - Parameter
+     - Limit
+     - Result
+     - Bench
+     - Source
+   * - Resolution
+     - 
+     - 11 bits, codes 0 to 2047
+     - 
+     - 
+   * - Conversion time
+     - 
+     - 135 cycles of 400 ns (54 µs)
+     - 
+     - 
+   * - ENOB, sine 0.45 dB below full scale
+     - 10.2 bit min
+     - 10.48, 10.60, 10.47, 10.40 bit
+     - model
+     - model
+   * - INL, noise off
+     - 1 LSB (goal)
+     - 0.22, 0.14, 0.19, 0.15 LSB
+     - model
+     - model
+   * - DNL, noise off
+     - 
+     - 0.13 LSB at every corner, the ramp's resolution
+     - model
+     - model
+   * - Codes that move with either comparator 100 mV off
+     - 0
+     - 0 at every corner
+     - model
+     - model
+   * - +0.7 V code against the ideal 1920
+     - ±4 LSB
+     - -4, -3, -2, -4 LSB
+     - convert
+     - extracted core
+   * - Code at 0 V against the line through -0.7 V and +0.7 V, tt
+     - ±2 LSB
+     - 0 LSB (codes 132, 1024, 1916)
+     - linearity
+     - extracted core
+   * - Model codes against transistor codes, tt
+     - 1.5 LSB
+     - 1 LSB (131, 1024, 1917)
+     - linearity
+     - model
+   * - -0.7 V code right after a +0.8 V conversion
+     - ±4 LSB
+     - +4, +3, +2, +4 LSB
+     - cm_drift
+     - extracted core
+   * - Input noise (estimate)
+     - 0.4 LSB (goal)
+     - 0.251, 0.209, 0.262, 0.292 LSB rms
+     - noise
+     - extracted core
+   * - Supply power, tt
+     - 0.6 mW
+     - 0.456 mW
+     - linearity
+     - extracted core
+   * - Amplifier DC gain over 0.5 to 1.3 V
+     - 72 dB min
+     - 91.4, 94.9, 86.7, 89.4 dB
+     - amp_gain
+     - extracted core
+   * - Phase margin: differential, common-mode, reset loop
+     - 55° min
+     - 83.3°, 82.1°, 59.1° at worst (ff_hot)
+     - stability
+     - extracted core
+   * - Integrator offset after storage, tt, 30 samples
+     - ±1.5 mV 3σ
+     - 0.67 mV 3σ about -0.14 mV
+     - offset
+     - extracted core
+   * - Output common-mode error after a full-scale conversion
+     - ±60 mV
+     - +0.6, +10.0, +9.8, -2.9 mV
+     - cm_drift
+     - extracted core
+   * - Settling error at the end of phase 2
+     - 0.195 mV
+     - 0.039, 0.040, 0.136, 0.036 mV
+     - settling
+     - extracted core
+   * - Comparator trip points
+     - ±100 to ±300 mV
+     - ±190.8 to ±191.7 mV; 171.0 to 205.9 mV over 30 samples at tt
+     - comparator
+     - schematic
+   * - Comparator decision at 1 mV overdrive, ss_cold
+     - 25 ns
+     - 1.83 ns
+     - comparator
+     - schematic
+   * - +0.35 V code of hosic_seq driving the transistor converter, tt
+     - equal to the strobe record, ±4 LSB
+     - 1470 from both (-2 LSB)
+     - cosim
+     - RTL and extracted core
+   * - Sequencer bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - sequencer
+     - RTL
+   * - hosic_seq in the stock flow: routing violations, setup and hold slack
+     - 0, 0 ns, 0 ns
+     - 0, 14.703 ns, 0.096 ns (slow and fast corners, 5 % derate)
+     - flow
+     - sky130hd
+
+The input noise is an estimate from .noise runs of three static phases
+(reset, sampling and transfer), since ngspice has no periodic noise
+analysis: the sample that C_H freezes in reset enters every code
+undivided, and the sampling and transfer noise are averaged over the 128
+incremental cycles. The model draws the same three parts in the time
+domain, so its ENOB carries the estimate.
+
+Plots
+-----
+
+.. figure:: plots/conversion.png
+
+   Integrator outputs over one +0.7 V conversion at tt, from the transistor
+   converter with the extracted core (``make plots``, the trace bench of
+   ``runs/hosic_design.toml``, run on 2026-12-20 on the circuit of commit
+   2c4c747, which the later commits did not change). Two reset cycles after
+   the supply ramp, 128 incremental cycles and five cyclic ones.
+
+.. figure:: plots/model_linearity.png
+
+   INL and DNL of the model at tt and at ff_hot, the corner of the lowest
+   ENOB, from a slow ramp of eight conversions a code with the noise off
+   (``make model-plots`` on 2026-12-20, commit 8c485ce, parameters from
+   the block runs of the extracted core). The steps of 1/8 LSB are the
+   ramp's resolution.
+
+.. figure:: plots/model_spectrum.png
+
+   Spectrum of 4096 model conversions of a sine 0.45 dB below full scale,
+   127 cycles in the record, noise on, at tt (same run).
+
+.. figure:: plots/hosic_integrator_layout.png
+
+   The drawn integrator core, 183 by 187 µm (``make layout-plot``).
+
+Known limits
+------------
+
+* The +0.7 V code at typical transistors with low resistors and capacitors,
+  a corner outside the four of the table, reads 1915 (-5 LSB). The extracted
+  core's couplings raise the DAC levels 0.08 to 0.32 % above Vref, which
+  accounts for most of the code error.
+* With the model's noise on, a 100 mV comparator offset moves a few hundred
+  of the 2040 code centres (420, 253, 407 and 554), because a noise draw moves
+  a conversion off its centre. With the noise off it moves none.
+* The model carries no common-mode state; the output common mode is judged
+  on transistors.
+* Hold slack of ``hosic_seq`` is 0.096 ns at the fast corner, on a reset
+  removal path, against the flow's hold margin of 0.1 ns.

@@ -37,13 +37,14 @@ transfer settles inside phase 2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-2c4c747, on 2026-12-20 (`signoff run signoff/hosic.toml`, then
+8a2faaa, on 2026-12-20 (`signoff run signoff/hosic.toml`, then
 `signoff run signoff/hosic_integrator.toml` in the same run). The integrator
 core is simulated from its extracted layout (capacitance only), and the
-bias, ladder, comparators and logic from their schematics, so the Source
-column reads extracted core for every converter figure. No figure comes
-from the model, which is not built yet. Corners are listed as tt, ss_cold,
-ss_hot, ff_hot.
+bias, ladder, comparators and logic from their schematics; the model's
+parameters come from block runs of those same netlists at each corner.
+Corners are listed as tt, ss_cold, ss_hot, ff_hot. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the same table with the
+converter's ports, timing and plots.
 
 | Row of the specification | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -54,24 +55,39 @@ ss_hot, ff_hot.
 | Phase margin, differential loop | 55° min | 86.3, 87.6, 85.7, 83.3° | stability | extracted core |
 | Phase margin, common-mode loop | 55° min | 85.8, 88.6, 85.7, 82.1° | stability | extracted core |
 | Phase margin, reset loop | 55° min | 67.2, 74.0, 66.6, 59.1° | stability | extracted core |
-| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.67 mV about a mean of -0.14 mV (samples -0.65 to +0.35 mV) | offset | extracted core |
+| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.67 mV about a mean of -0.14 mV | offset | extracted core |
 | Output common-mode error after a full-scale conversion | ±60 mV | +0.6, +10.0, +9.8, -2.9 mV | cm_drift | extracted core |
+| ENOB on a sine 0.45 dB below full scale, noise on | 10.2 bit min | 10.48, 10.60, 10.47, 10.40 bit | model | model |
+| Codes that move with either comparator 100 mV off, code centres, noise off | 0 | 0, 0, 0, 0 | model | model |
+| Model codes against transistor codes at -0.7, 0, +0.7 V, tt | 1.5 LSB | 1 LSB (model 131, 1024, 1917) | linearity | model and extracted core |
+| INL, stretch | 1 LSB | 0.22, 0.14, 0.19, 0.15 LSB | model | model |
+| Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.209, 0.262, 0.292 LSB | noise | extracted core |
+| Failed checks of the sequencer bench | 0 | 0 | sequencer | RTL and model |
+| Sequencer outputs unknown after reset, Icarus | 0 | 0 | sequencer | RTL |
+| Routing violations of hosic_seq in the stock flow | 0 | 0 | flow | sky130hd |
+| Setup and hold slack of hosic_seq, slow and fast corners, 5 % derate | 0 ns min | 14.703 ns, 0.096 ns | flow | sky130hd |
 | Settling error at the end of phase 2 (own row) | 0.195 mV | 0.039, 0.040, 0.136, 0.036 mV | settling | extracted core |
 | -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | +4, +3, +2, +4 LSB (codes 132, 131, 130, 132) | cm_drift | extracted core |
+| hosic_seq's code against the strobe record, +0.35 V driven through d_cosim, tt (own row) | 0 LSB | 0 LSB (both 1470) | cosim | RTL and extracted core |
+| That code against its ideal code 1472 (own row) | ±4 LSB | -2 LSB | cosim | RTL and extracted core |
 | HI comparator threshold (own row) | 100 to 300 mV | 190.8, 191.7, 191.3, 191.7 mV | comparator | schematic |
 | LO comparator threshold (own row) | -300 to -100 mV | -190.8, -191.7, -191.3, -191.7 mV | comparator | schematic |
 | Thresholds over 30 mismatch samples, tt (own rows) | as above | HI 178.3 to 205.9 mV, LO -203.1 to -171.0 mV | comparator | schematic |
 | Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 1.83 ns | comparator | schematic |
-| Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.209, 0.262, 0.292 LSB | noise | extracted core |
 | Reset-loop margin of the core alone, tt, ss_cold, ff_hot | 55° min | 67.2, 74.0, 59.1° | core_loops (hosic_integrator.toml) | extracted core |
-| ENOB, comparator offset tolerance, model agreement, INL | | not measured | model | not built yet |
-| Sequencer bench, reset, flow | | not measured | sequencer, flow | not built yet |
 
 The noise figure is an estimate from .noise of three static phases, since
 ngspice has no periodic noise analysis. It meets the noise budget of
 0.35 LSB that the ENOB row needs at every locked corner, and at every
 crossed corner of `make crossed` (0.216 to 0.290 LSB,
-`doc/runs/crossed_corners.txt`).
+`doc/runs/crossed_corners.txt`). The model draws the same noise in the
+time domain, so its ENOB carries the estimate.
+
+The offset-tolerance row is judged with the model's noise off. With the
+noise on and the same draws in every run, a 100 mV comparator offset moves
+420, 253, 407 and 554 of about 2040 code centres, because a draw moves a
+conversion off its centre and the offset then moves a transition across
+it; `signoff/pending` lists that case.
 
 On the extracted core every +0.7 V code lies 1 to 5 LSB below the
 schematic one, which still meets the row at the locked corners. At the
@@ -79,9 +95,10 @@ crossed corner of typical transistors with low res and cap it reads 1915
 (-5 LSB), which `signoff/pending` lists. Runs with classes of extracted
 capacitors deleted show that the error comes from many couplings between
 signal nets together, most of it from the phase and enable lines
-(doc/design_notes.rst, Layout). The rows not met yet, and the parts not
-built yet, are listed in `signoff/pending`, which CI prints at the end of
-every run.
+(doc/design_notes.rst, Layout). The model's block runs put the DAC levels
+0.08 to 0.32 % above Vref on the extracted core, which accounts for most
+of it. Everything not met is listed in `signoff/pending`, which CI prints
+at the end of every run.
 
 The full-scale conversion in `cm_drift` reads 2044, 2045, 2046 and 2045.
 
@@ -89,20 +106,23 @@ The full-scale conversion in `cm_drift` reads 2044, 2045, 2046 and 2045.
 
 The integrator outputs of one +0.7 V conversion at tt on the extracted
 core, from `make plots` (the trace bench of `runs/hosic_design.toml`, run
-on 2026-12-20 on the circuit of commit 2c4c747). The first two cycles are
-reset after the supply ramp, the 128 incremental cycles follow, and the
-last five are cyclic.
+on 2026-12-20 on the circuit of commit 2c4c747, which later commits did not
+change). The first two cycles are reset after the supply ramp, the 128
+incremental cycles follow, and the last five are cyclic.
 
-That CI run took 41.5 minutes of wall time and 228 minutes of user CPU time
-(13,671 s) on 8 cores, with one other simulation beside it for its first
-25 minutes and five for its last three. Both configurations gave their
-verdicts: SIGNOFF OPEN for `signoff/hosic.toml`, with every failed item on
-the pending list, and SIGNOFF PASS for `signoff/hosic_integrator.toml`.
-The 15 whole conversions on the extracted core (convert, linearity and the
-two-conversion decks of `cm_drift`) take almost all of the CPU time, and
-the `cm_drift` decks are the longest path. On a 2-core machine the CPU time
-alone would need about 114 minutes, so CI would reach the 120 minutes
-there; the design-time runs of `runs/hosic_design.toml` stay out of CI.
+That CI run took 62.3 minutes of wall time and 373 minutes of user CPU time
+(22,391 s) on 8 cores, with no other simulation beside it. Both
+configurations gave their verdicts: SIGNOFF OPEN for `signoff/hosic.toml`,
+whose one failed item, the planted latch fault that stops the model bench,
+is on the pending list, and SIGNOFF PASS for
+`signoff/hosic_integrator.toml`. The rows took 45 minutes (2,686 s) and the
+four planted faults 16 minutes (975 s), two of which rerun the model bench
+at every corner. The 16 whole conversions on the extracted core (convert,
+linearity, the two-conversion decks of `cm_drift` and cosim) take most of
+the CPU time. The run is twice the 30 minutes that CI aims at, and on a
+2-core machine the CPU time alone would need about 187 minutes, past the
+120 minutes that CI has there. The design-time runs of
+`runs/hosic_design.toml` stay out of CI.
 
 ## Integrator layout
 
@@ -132,13 +152,45 @@ the core with its layout, so every row of the converter simulates the
 extracted core (capacitance only) together with the schematics of the other
 blocks. The run record is `doc/runs/hosic_integrator_layout.txt`.
 
+## Model and sequencer
+
+`model/hosic_adc_model.sv` is a real-number model of hosic_adc with the same
+ports and phases. Each half's output moves in phase 2 by the charge of C1
+over the feedback capacitance, with the leak and gain error of the
+amplifier's finite gain at its output level, and falls short of the settled
+step by the settling error. The comparators trip at the measured thresholds
+plus any offset you give them, and the DAC applies the measured levels of
+digits +1 and -1. The noise that C_H freezes in reset is drawn once a
+conversion, the sampling and transfer noise every cycle, all from a fixed
+seed. The model bench (`benches/model.tcl`) takes every parameter from
+short block runs of the same netlists at the same corner: the capacitors
+from the netlist (extracted for the core) and an AC run of each drawn unit
+size, the gain from AC runs at nine output levels, the DAC levels and
+offset from a few cycles of transient (`benches/model_transfer.sp`), and
+the settling error, thresholds and noise from the settling, comparator and
+noise decks. It then runs the model in Verilator with `hosic_seq` and
+prints ENOB from a 4096-conversion sine, INL and DNL from a slow ramp, and
+the codes that move when either comparator is 100 mV off. The model holds
+no common-mode state, since the comparators see the differential output
+alone; the output common mode is judged on transistors by `cm_drift`.
+
+`rtl/hosic_seq.sv` runs the converter from a 40 MHz clock and a start, and
+rebuilds the code; `doc/datasheet.rst` gives its ports and timing.
+`benches/sequencer.tcl` runs its self-checking bench around the model and
+its reset test in Icarus, `benches/cosim.sp` lets it drive one transistor
+conversion at tt through ngspice's d_cosim, and `flow/run.tcl` takes it
+through the kit's stock OpenROAD flow on sky130hd at 40 MHz, timed at the
+slow and fast corners with a 5 % derate.
+
 ## Set-up and use
 
-HOSIC needs the tools of this kind of machine: ngspice 45, xschem, Magic,
-Tcl with tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the
-project's sign-off command. `make layout-plot` also needs KLayout, and
-`make plots` gnuplot (Debian's gnuplot-nox), which CI does not install
-because it draws no plot. Only a last line of `SIGNOFF PASS` from
+HOSIC needs the tools of this kind of machine: ngspice 45 with its d_cosim
+shim for Icarus, xschem, Magic, Icarus Verilog 13, Verilator 5, Yosys,
+OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Tcl with tcllib,
+GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's
+sign-off command. `make layout-plot` also needs KLayout, and `make plots`
+and `make model-plots` gnuplot (Debian's gnuplot-nox), which CI does not
+install because it draws no plot. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
@@ -147,10 +199,14 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make convert` | netlists the leaf cells and runs one +0.7 V transistor conversion at tt, then prints its code and its error from the ideal code |
-| `make test` | runs the tcltest suites of the project's scripts, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the tcltest suites of the project's scripts and the model's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs the Debian packages that the scripts use and runs
-`make test`. Other targets: `make pilot` (the ten-cycle pilot),
+`make test`. Other targets: `make cosim` (the +0.35 V conversion driven by
+`hosic_seq`), `make sequencer` (its Icarus benches), `make flow` (its
+OpenROAD flow, in `build/flow`), `make model-plots` (the model at tt and
+ff_hot, drawn into `doc/plots/model_linearity.png` and
+`doc/plots/model_spectrum.png`), `make pilot` (the ten-cycle pilot),
 `make switch-ron` (the switch on-resistance sweep), `make crossed` (the
 shortest bench of every block at the crossed corners), `make input-cm` (a
 conversion with the input common mode 10 mV above VCM), `make unit` (the
@@ -189,10 +245,13 @@ cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
 |---|---|
 | `xschem/` | leaf schematics and symbols: hosic_amp, hosic_bias, hosic_switch, hosic_ladder, hosic_comparator |
 | `spice/` | hosic_integrator, hosic_logic and hosic_adc |
-| `benches/` | ngspice testbenches and the linearity command |
-| `tools/` | code reconstruction and loop-gain scripts (Tcl) |
+| `model/` | the real-number model and the testbench that converts with it |
+| `rtl/` | the sequencer hosic_seq |
+| `flow/` | the OpenROAD flow script of hosic_seq, with its configuration and constraints |
+| `benches/` | ngspice testbenches, the command benches (linearity, model, sequencer) and the sequencer's testbenches |
+| `tools/` | code reconstruction, loop-gain, model-parameter and ENOB/INL scripts (Tcl), and the gnuplot scripts |
 | `layout/` | the Magic script that draws hosic_integrator, and the KLayout script of its picture |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `runs/` | the configuration of the design-time runs, with the crossed corners |
 | `tests/` | tcltest suites, `cases/` (inputs written here) and `faults/` |
-| `doc/` | design review table, design notes, run records, plots |
+| `doc/` | datasheet, design review table, design notes, attempt and run records, plots |
