@@ -11,7 +11,8 @@ vphire phire_source 0 PWL(0 {vdd} {t0+775n} {vdd} {t0+776n} 0)
 vmode mode_source 0 dc 0
 vphi1 phi1_source 0 dc 0
 vphi1e phi1e_source 0 dc 0
-vphi2 phi2_source 0 PWL(0 0 {t0+1025n} 0 {t0+1026n} {vdd})
+vphi2 phi2_source 0 PWL(0 0 {t0+1000n} 0 {t0+1001n} {vdd})
+vphi2e phi2e_source phi2_source dc 0
 vphic phic_source 0 dc 0
 
 .control

@@ -14,6 +14,7 @@ rmode mode_source mode 1k
 rphi1 phi1_source phi1 1k
 rphi1e phi1e_source phi1e 1k
 rphi2 phi2_source phi2 1k
+rphi2e phi2e_source phi2e 1k
 rphic phic_source phic 1k
 
 * Comparator outputs, held at a digit
@@ -30,7 +31,7 @@ elon held_lon 0 vdd 0 {digit_lo}
 
 * Bias, logic and core
 xbias vdd 0 ibias vbn vbnc vbpc hosic_bias
-xlogic vdd 0 phir phire phi1 phi1e phi2 phic mode held_hip held_hin held_lop held_lon
+xlogic vdd 0 phir phire phi1 phi1e phi2 phi2e phic mode held_hip held_hin held_lop held_lon
 + strobe cmphi cmplo r_en r_enb re_en re_enb i1_en i1_enb c1_en c1_enb tie_en tie_enb
 + p2_en p2_enb cmr_en cmr_enb m_en m_enb mo_en mo_enb dp_en dp_enb dn_en dn_enb dz_en dz_enb hosic_logic
 xcore vdd 0 inp inn refp refn cm sum voutp voutn aoutp aoutn vbn vbnc vbpc

@@ -36,15 +36,15 @@ adecisions [cmphi cmplo] [cmphi_logic cmplo_logic] decision_reader
 
 * Run the sequencer in Icarus
 asequencer [clk rst_n start cmphi_logic cmplo_logic]
-+ [phir_logic phire_logic phi1_logic phi1e_logic phi2_logic phic_logic mode_logic
++ [phir_logic phire_logic phi1_logic phi1e_logic phi2_logic phi2e_logic phic_logic mode_logic
 + code_logic10 code_logic9 code_logic8 code_logic7 code_logic6 code_logic5
 + code_logic4 code_logic3 code_logic2 code_logic1 code_logic0 done_logic] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hosic_seq.vvp"] delay={logic_delay}
 
 * Drive phases, code and done with 1 ns edges
 * An unknown bit comes out at mid-supply, where the code read below refuses it.
-aphases [phir_logic phire_logic phi1_logic phi1e_logic phi2_logic phic_logic mode_logic]
-+ [phir_source phire_source phi1_source phi1e_source phi2_source phic_source mode_source] level_driver
+aphases [phir_logic phire_logic phi1_logic phi1e_logic phi2_logic phi2e_logic phic_logic mode_logic]
++ [phir_source phire_source phi1_source phi1e_source phi2_source phi2e_source phic_source mode_source] level_driver
 acode [code_logic10 code_logic9 code_logic8 code_logic7 code_logic6 code_logic5
 + code_logic4 code_logic3 code_logic2 code_logic1 code_logic0 done_logic]
 + [code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done] level_driver
@@ -57,10 +57,11 @@ rmode mode_source mode 1k
 rphi1 phi1_source phi1 1k
 rphi1e phi1e_source phi1e 1k
 rphi2 phi2_source phi2 1k
+rphi2e phi2e_source phi2e 1k
 rphic phic_source phic 1k
 
 * Place the converter
-xadc vdd 0 inp inn refp refn cm sum ibias phir phire phi1 phi1e phi2 phic mode cmphi cmplo hosic_adc
+xadc vdd 0 inp inn refp refn cm sum ibias phir phire phi1 phi1e phi2 phi2e phic mode cmphi cmplo hosic_adc
 
 * Load each decision output with a flip-flop input and wire
 cloadh cmphi 0 5f

@@ -13,9 +13,10 @@ rinn inn_source inn 500
 vphir phir_source 0 PWL(0 {vdd} {t0+800n} {vdd} {t0+801n} 0)
 vphire phire_source 0 PWL(0 {vdd} {t0+775n} {vdd} {t0+776n} 0)
 vmode mode_source 0 PWL(0 {vdd} {t0+1600n} {vdd} {t0+1601n} 0)
-vphi1 phi1_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 198n {tcycle} 4)
-vphi1e phi1e_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 173n {tcycle} 4)
-vphi2 phi2_source 0 PULSE(0 {vdd} {t0+1025n} 1n 1n 148n {tcycle} 4)
+vphi1 phi1_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 174n {tcycle} 4)
+vphi1e phi1e_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 149n {tcycle} 4)
+vphi2 phi2_source 0 PULSE(0 {vdd} {t0+1000n} 1n 1n 174n {tcycle} 4)
+vphi2e phi2e_source 0 PULSE(0 {vdd} {t0+1000n} 1n 1n 149n {tcycle} 4)
 vphic phic_source 0 dc 0
 
 .control

@@ -16,7 +16,7 @@ module sequencer_tb;
 
     logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
     logic        cmphi, cmplo;
-    logic        phir, phire, phi1, phi1e, phi2, phic, mode;
+    logic        phir, phire, phi1, phi1e, phi2, phi2e, phic, mode;
     logic [10:0] code;
     logic        done;
     real         vinp = Vcm, vinn = Vcm, vrefp = VrefP, vrefn = VrefN, vcm = Vcm;
@@ -31,13 +31,13 @@ module sequencer_tb;
 
     hosic_seq sequencer (
         .clk(clk), .rst_n(rst_n), .start(start), .cmphi(decision_hi), .cmplo(decision_lo),
-        .phir(phir), .phire(phire), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phic(phic), .mode(mode),
+        .phir(phir), .phire(phire), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phi2e(phi2e), .phic(phic), .mode(mode),
         .code(code), .done(done)
     );
 
     hosic_adc_model converter (
         .vinp(vinp), .vinn(vinn), .vrefp(vrefp), .vrefn(vrefn), .vcm(vcm),
-        .phir(phir), .phire(phire), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phic(phic), .mode(mode),
+        .phir(phir), .phire(phire), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phi2e(phi2e), .phic(phic), .mode(mode),
         .cmphi(cmphi), .cmplo(cmplo)
     );
 
@@ -86,8 +86,8 @@ module sequencer_tb;
         end
 
     // Compare the phases with the timing table in the middle of each slot
-    localparam int Phases = 7;
-    string names [Phases] = '{"PHIR", "PHIRE", "MODE", "PHI1", "PHI1E", "PHI2", "PHIC"};
+    localparam int Phases = 8;
+    string names [Phases] = '{"PHIR", "PHIRE", "MODE", "PHI1", "PHI1E", "PHI2", "PHIC", "PHI2E"};
     int mismatches [Phases];
     logic [Phases-1:0] seen, wanted;
 
@@ -101,14 +101,15 @@ module sequencer_tb;
         table_phases[0] = idle || cycle < 2;
         table_phases[1] = idle || cycle == 0 || (cycle == 1 && slot != 15);
         table_phases[2] = idle || cycle <= 129;
-        table_phases[3] = active && slot <= 7;
-        table_phases[4] = active && slot <= 6;
-        table_phases[5] = active && slot >= 9 && slot <= 14;
+        table_phases[3] = active && slot <= 6;
+        table_phases[4] = active && slot <= 5;
+        table_phases[5] = active && slot >= 8 && slot <= 14;
         table_phases[6] = active && slot == 15;
+        table_phases[7] = active && slot >= 8 && slot <= 13;
     endfunction
 
     always @(negedge clk) begin
-        seen = {phic, phi2, phi1e, phi1, mode, phire, phir};
+        seen = {phi2e, phic, phi2, phi1e, phi1, mode, phire, phir};
         wanted = table_phases(position);
         for (int index = 0; index < Phases; index++)
             if (seen[index] !== wanted[index]) begin
@@ -128,11 +129,11 @@ module sequencer_tb;
         end
     endtask
 
-    // Watch PHI1 against PHI2
+    // Watch PHI1 against PHI2 and PHI2E
     int overlaps = 0;
 
-    always @(phi1 or phi2)
-        if (phi1 === 1'b1 && phi2 === 1'b1)
+    always @(phi1 or phi2 or phi2e)
+        if (phi1 === 1'b1 && (phi2 === 1'b1 || phi2e === 1'b1))
             overlaps++;
 
     // Watch the strobe against reset
@@ -208,7 +209,7 @@ module sequencer_tb;
 
     // Check the event counts of a scenario, then clear them
     task automatic check_events(input string scenario, input int conversions, input int reset_falls);
-        check(overlaps == 0, $sformatf("%s: PHI1 and PHI2 overlapped %0d times", scenario, overlaps));
+        check(overlaps == 0, $sformatf("%s: PHI1 overlapped PHI2 or PHI2E %0d times", scenario, overlaps));
         check(reset_strobes == 0, $sformatf("%s: %0d strobes in reset", scenario, reset_strobes));
         check(phire_late == 0 && phire_alone == 0,
               $sformatf("%s: PHIRE fell other than one slot before PHIR %0d times, and was high alone in %0d slots",
@@ -282,9 +283,9 @@ module sequencer_tb;
 
     // Check that every output rests at its idle level
     task automatic check_idle(input string scenario);
-        check({phir, phire, mode, phi1, phi1e, phi2, phic, done} === 8'b11100000,
-              $sformatf("%s: outputs PHIR PHIRE MODE PHI1 PHI1E PHI2 PHIC done are %b, not idle", scenario,
-                        {phir, phire, mode, phi1, phi1e, phi2, phic, done}));
+        check({phir, phire, mode, phi1, phi1e, phi2, phi2e, phic, done} === 9'b111000000,
+              $sformatf("%s: outputs PHIR PHIRE MODE PHI1 PHI1E PHI2 PHI2E PHIC done are %b, not idle", scenario,
+                        {phir, phire, mode, phi1, phi1e, phi2, phi2e, phic, done}));
     endtask
 
     int centres [] = '{0, 1, 2, 3, 64, 127, 128, 255, 511, 767, 1000, 1022, 1023, 1024, 1025, 1026,

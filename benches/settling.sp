@@ -3,7 +3,7 @@
 .include core_fixture.sp
 
 * Phase-2 length, stretched in the second run to find the settled levels
-.param tphase2=148n
+.param tphase2=149n
 
 * Reset, then two incremental transfers with the DAC at VCM
 * The input steps from +0.8 to -0.8 V while the first transfer runs, so the second moves the output by full scale.
@@ -14,9 +14,10 @@ rinn inn_source inn 500
 vphir phir_source 0 PWL(0 {vdd} {t0+800n} {vdd} {t0+801n} 0)
 vphire phire_source 0 PWL(0 {vdd} {t0+775n} {vdd} {t0+776n} 0)
 vmode mode_source 0 dc {vdd}
-vphi1 phi1_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 198n {tcycle} 2)
-vphi1e phi1e_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 173n {tcycle} 2)
-vphi2 phi2_source 0 PULSE(0 {vdd} {t0+1025n} 1n 1n {tphase2} {tcycle} 2)
+vphi1 phi1_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 174n {tcycle} 2)
+vphi1e phi1e_source 0 PULSE(0 {vdd} {t0+800n} 1n 1n 149n {tcycle} 2)
+vphi2 phi2_source 0 PULSE(0 {vdd} {t0+1000n} 1n 1n {tphase2+25n} {tcycle} 2)
+vphi2e phi2e_source 0 PULSE(0 {vdd} {t0+1000n} 1n 1n {tphase2} {tcycle} 2)
 vphic phic_source 0 dc 0
 
 .control
@@ -25,12 +26,12 @@ option reltol=1e-5 vntol=1e-9
 save v(xcore.sp) v(xcore.sn) v(voutp) v(voutn)
 
 * Run the two transfers at the clock's own timing
-* Each summing node is read where its phase-2 source starts to fall, a few ns before the switch opens.
+* Each summing node is read where the PHI2E source starts to fall, a few ns before the switch opens.
 tran 0.5n 2.8u 0 1n
-meas tran sp_first find v(xcore.sp) at=2.374u
-meas tran sn_first find v(xcore.sn) at=2.374u
-meas tran sp_full find v(xcore.sp) at=2.774u
-meas tran sn_full find v(xcore.sn) at=2.774u
+meas tran sp_first find v(xcore.sp) at=2.35u
+meas tran sn_first find v(xcore.sn) at=2.35u
+meas tran sp_full find v(xcore.sp) at=2.75u
+meas tran sn_full find v(xcore.sn) at=2.75u
 
 * Keep the differences as variables, since vectors stay behind in the plot of each analysis
 let first_diff = sp_first - sn_first
@@ -40,13 +41,13 @@ set full_diff = "$&full_diff"
 
 * Run them again with phases 2 of 1.35 us, long enough to settle
 alterparam tcycle=1.6u
-alterparam tphase2=1.348u
+alterparam tphase2=1.349u
 reset
 tran 0.5n 5.2u 0 1n
-meas tran sp_first_settled find v(xcore.sp) at=3.574u
-meas tran sn_first_settled find v(xcore.sn) at=3.574u
-meas tran sp_full_settled find v(xcore.sp) at=5.174u
-meas tran sn_full_settled find v(xcore.sn) at=5.174u
+meas tran sp_first_settled find v(xcore.sp) at=3.55u
+meas tran sn_first_settled find v(xcore.sn) at=3.55u
+meas tran sp_full_settled find v(xcore.sp) at=5.15u
+meas tran sn_full_settled find v(xcore.sn) at=5.15u
 
 * Compare the differential summing node with its settled level
 let first_error_mv = 1000*($first_diff - (sp_first_settled - sn_first_settled))

@@ -7,6 +7,7 @@ vphire phire_source 0 dc {vdd*ph_re}
 vphi1 phi1_source 0 dc {vdd*ph_1}
 vphi1e phi1e_source 0 dc {vdd*ph_1e}
 vphi2 phi2_source 0 dc {vdd*ph_2}
+vphi2e phi2e_source phi2_source dc 0
 vphic phic_source 0 dc 0
 vmode mode_source 0 dc {vdd*ph_m}
 

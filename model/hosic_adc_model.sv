@@ -12,6 +12,7 @@ module hosic_adc_model (
     input  logic phi1,
     input  logic phi1e,
     input  logic phi2,
+    input  logic phi2e,
     input  logic phic,
     input  logic mode,
     output logic cmphi,
@@ -187,8 +188,8 @@ module hosic_adc_model (
         sample_n = -0.5 * (held + noise);
     end
 
-    // Apply the latched digit and move the charge
-    always @(negedge phi2) begin : charge
+    // Apply the latched digit and move the charge when the summing node is released
+    always @(negedge phi2e) begin : charge
         real vref, dac, error;
         vref = vrefp - vrefn;
         dac = (cmphi && cmplo) ? dac_pos * vref : (!cmphi && !cmplo) ? dac_neg * vref : 0.0;
@@ -200,7 +201,6 @@ module hosic_adc_model (
     end
 
     // Decide on the strobe, 2 ns after its rising edge
-    // The strobe rises on the edge that ends phase 2, so the output is read 1 ns later, after the transfer.
     always @(posedge phic) begin : decide
         real difference;
         #1;

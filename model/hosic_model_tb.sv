@@ -6,7 +6,7 @@ module hosic_model_tb;
     real vinp, vinn;
     real vrefp = 1.3, vrefn = 0.5, vcm = 0.9;
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
-    logic phir, phire, phi1, phi1e, phi2, phic, mode, cmphi, cmplo, done;
+    logic phir, phire, phi1, phi1e, phi2, phi2e, phic, mode, cmphi, cmplo, done;
     logic [10:0] code;
 
     hosic_seq sequencer (.*);

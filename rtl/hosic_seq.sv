@@ -7,7 +7,7 @@ module hosic_seq (
     input  logic        start,
     input  logic        cmphi,
     input  logic        cmplo,
-    output logic        phir, phire, phi1, phi1e, phi2, phic, mode,
+    output logic        phir, phire, phi1, phi1e, phi2, phi2e, phic, mode,
     output logic [10:0] code,
     output logic        done
 );
@@ -80,7 +80,8 @@ module hosic_seq (
         end
 
     // Decode the phases of the coming slot
-    // Each phase is registered from the next position, so it changes on the clock edge alone.
+    // Each phase is registered from the next position, so it changes on the clock edge alone. PHI2E
+    // ends one slot before PHI2, so the summing node is released before the DAC and the strobe.
     logic [11:0] position_next;
     logic        active_next;
 
@@ -95,14 +96,16 @@ module hosic_seq (
             phi1 <= 1'b0;
             phi1e <= 1'b0;
             phi2 <= 1'b0;
+            phi2e <= 1'b0;
             phic <= 1'b0;
         end else begin
             phir <= !active_next;
             phire <= !busy_next || position_next < GateOpen;
             mode <= !busy_next || position_next < CyclicStart;
-            phi1 <= active_next && slot_next <= 4'd7;
-            phi1e <= active_next && slot_next <= 4'd6;
-            phi2 <= active_next && slot_next >= 4'd9 && slot_next <= 4'd14;
+            phi1 <= active_next && slot_next <= 4'd6;
+            phi1e <= active_next && slot_next <= 4'd5;
+            phi2 <= active_next && slot_next >= 4'd8 && slot_next <= 4'd14;
+            phi2e <= active_next && slot_next >= 4'd8 && slot_next <= 4'd13;
             phic <= active_next && slot_next == SlotLast;
         end
 

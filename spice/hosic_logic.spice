@@ -1,6 +1,6 @@
 * HOSIC phase buffers, decision latches and DAC decode
 
-.subckt hosic_logic VDD VSS PHIR PHIRE PHI1 PHI1E PHI2 PHIC MODE HIP HIN LOP LON
+.subckt hosic_logic VDD VSS PHIR PHIRE PHI1 PHI1E PHI2 PHI2E PHIC MODE HIP HIN LOP LON
 + STROBE CMPHI CMPLO R_EN R_ENB RE_EN RE_ENB I1_EN I1_ENB C1_EN C1_ENB TIE_EN TIE_ENB
 + P2_EN P2_ENB CMR_EN CMR_ENB M_EN M_ENB MO_EN MO_ENB DP_EN DP_ENB DN_EN DN_ENB DZ_EN DZ_ENB
 
@@ -10,6 +10,7 @@ xbre PHIRE VSS VSS VDD VDD re sky130_fd_sc_hd__buf_2
 xb1 PHI1 VSS VSS VDD VDD p1 sky130_fd_sc_hd__buf_2
 xb1e PHI1E VSS VSS VDD VDD p1e sky130_fd_sc_hd__buf_2
 xb2 PHI2 VSS VSS VDD VDD p2 sky130_fd_sc_hd__buf_2
+xb2e PHI2E VSS VSS VDD VDD p2e sky130_fd_sc_hd__buf_2
 xbm MODE VSS VSS VDD VDD m sky130_fd_sc_hd__buf_2
 
 * Strobe, two comparator clocks
@@ -29,9 +30,11 @@ xnc p1 mb VSS VSS VDD VDD C1_ENB sky130_fd_sc_hd__nand2_2
 xic C1_ENB VSS VSS VDD VDD C1_EN sky130_fd_sc_hd__inv_2
 
 * Top-plate tie and charge transfer
+* The summing-node and C_M switches follow PHI2E, which falls one slot before PHI2, so they open
+* before any C1 bottom plate leaves its DAC level and before a new decision can reach the decode.
 xit p1e VSS VSS VDD VDD TIE_ENB sky130_fd_sc_hd__inv_2
 xit2 TIE_ENB VSS VSS VDD VDD TIE_EN sky130_fd_sc_hd__inv_2
-xi2 p2 VSS VSS VDD VDD P2_ENB sky130_fd_sc_hd__inv_4
+xi2 p2e VSS VSS VDD VDD P2_ENB sky130_fd_sc_hd__inv_4
 xi22 P2_ENB VSS VSS VDD VDD P2_EN sky130_fd_sc_hd__inv_4
 
 * Common-mode capacitor reset in reset and sampling

@@ -4,7 +4,7 @@
 module model_reset_pair;
 
     real vinp = 1.3, vinn = 0.5, vrefp = 1.3, vrefn = 0.5, vcm = 0.9;
-    logic phir = 1'b1, phire = 1'b1, phi1 = 1'b0, phi1e = 1'b0, phi2 = 1'b0, phic = 1'b0, mode = 1'b1;
+    logic phir = 1'b1, phire = 1'b1, phi1 = 1'b0, phi1e = 1'b0, phi2 = 1'b0, phi2e = 1'b0, phic = 1'b0, mode = 1'b1;
     logic cmphi, cmplo;
 
     hosic_adc_model converter (.*);
@@ -13,10 +13,12 @@ module model_reset_pair;
     task automatic cycle();
         phi1 = 1'b1;
         phi1e = 1'b1;
-        #175 phi1e = 1'b0;
+        #150 phi1e = 1'b0;
         #25 phi1 = 1'b0;
         #25 phi2 = 1'b1;
-        #150 phi2 = 1'b0;
+        phi2e = 1'b1;
+        #150 phi2e = 1'b0;
+        #25 phi2 = 1'b0;
         phic = 1'b1;
         #25 phic = 1'b0;
     endtask
