@@ -10,16 +10,20 @@ XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memor
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/gds/hosic_integrator.gds
+EXTRACTED := build/extracted/hosic_integrator.spice
+MERGED := build/extracted/hosic_integrator_merged.spice
 COSIM := build/cosim/hosic_seq.vvp
 HOME ?= /tmp
 
-.PHONY: all netlists layout layout-plot plots model-plots test unit signoff convert pilot switch-ron crossed input-cm sequencer flow cosim clean
+.PHONY: all netlists layout extracted layout-plot plots model-plots test unit signoff convert pilot switch-ron crossed input-cm sequencer flow cosim clean
 
-all: netlists layout
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUT)
+
+extracted: $(MERGED)
 
 # Netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -34,6 +38,18 @@ $(LAYOUT): layout/hosic_integrator.tcl
 	$(MAGIC) layout/hosic_integrator.tcl < /dev/null > build/gds/hosic_integrator.log 2>&1 || true
 	@grep '^layout:' build/gds/hosic_integrator.log || true
 	@test -f $@ || (tail -20 build/gds/hosic_integrator.log; exit 1)
+
+# Extract the drawn core, then merge its parallel fingers into the netlist that every configuration simulates
+# Extract with a copy of the core's configuration that lacks its extracted key, because signoff refuses a
+# configuration whose extracted netlist is not there yet. `make layout` leaves the merged netlist as it was,
+# so a planted layout fault aimed at a simulated row needs `make layout extracted` as its build.
+$(EXTRACTED): $(LAYOUT) $(NETLISTS) spice/hosic_integrator.spice signoff/hosic_integrator.toml
+	@mkdir -p $(@D)
+	sed '/^extracted = /d' signoff/hosic_integrator.toml > build/extracted/hosic_integrator.toml
+	signoff extract build/extracted/hosic_integrator.toml hosic_integrator --out build/extracted/log
+
+$(MERGED): $(EXTRACTED) tools/merge_fingers.tcl
+	tclsh tools/merge_fingers.tcl $< $@
 
 # Redraw the picture of the drawn core
 layout-plot: doc/plots/hosic_integrator_layout.png
@@ -52,7 +68,7 @@ unit:
 
 # Every sign-off configuration, then the open items; a failed configuration fails the target
 # only after the others have run and the list is printed
-signoff: netlists layout $(COSIM)
+signoff: netlists layout extracted $(COSIM)
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -65,24 +81,24 @@ signoff: netlists layout $(COSIM)
 test: unit signoff
 
 # One transistor conversion at typical
-convert: netlists layout
+convert: netlists layout extracted
 	signoff sim signoff/hosic.toml convert --corner tt
 
 # Ten-cycle pilot of the whole converter, for CPU time
-pilot: netlists layout
+pilot: netlists layout extracted
 	signoff sim $(DESIGN) pilot --corner tt
 
 # Switch on-resistance sweep at ss_cold and tt
-switch-ron: netlists layout
+switch-ron: netlists layout extracted
 	signoff sim $(DESIGN) switch_ron --corner ss_cold,tt
 
 # Shortest bench of every block at the crossed corners
-crossed: netlists layout
+crossed: netlists layout extracted
 	signoff sim $(DESIGN) amp_gain stability offset noise settling switch_ron comparator convert \
 	    --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/signoff/crossed
 
 # Conversion with the input common mode 10 mV above VCM
-input-cm: netlists layout
+input-cm: netlists layout extracted
 	signoff sim $(DESIGN) input_cm --corner tt --out build/signoff/input_cm
 
 # Integrator outputs of one +0.7 V conversion at tt, from the extracted core
@@ -90,13 +106,13 @@ plots: doc/plots/conversion.png
 
 TRACE := build/signoff/trace/spec/trace/tt/trace.txt
 
-doc/plots/conversion.png: netlists layout benches/trace.sp tools/plot_conversion.gp
+doc/plots/conversion.png: netlists layout extracted benches/trace.sp tools/plot_conversion.gp
 	signoff sim $(DESIGN) trace --corner tt --out build/signoff/trace
 	test -s $(TRACE)
 	gnuplot -e "trace='$(TRACE)'; output='$@'" tools/plot_conversion.gp
 
 # One +0.35 V transistor conversion at tt driven by hosic_seq through d_cosim
-cosim: netlists layout $(COSIM)
+cosim: netlists layout extracted $(COSIM)
 	signoff sim signoff/hosic.toml cosim --corner tt
 
 # Sequencer benches in Icarus
@@ -111,7 +127,7 @@ flow:
 MODEL_WORST ?= ff_hot
 MODEL_RUNS := build/signoff/model_plots/spec/model
 
-model-plots: netlists layout tools/plot_model.gp
+model-plots: netlists layout extracted tools/plot_model.gp
 	signoff sim signoff/hosic.toml model --corner tt,$(MODEL_WORST) -j 2 --out build/signoff/model_plots
 	test -s $(MODEL_RUNS)/tt/inl.txt && test -s $(MODEL_RUNS)/$(MODEL_WORST)/inl.txt
 	gnuplot -e "typical='$(MODEL_RUNS)/tt/inl.txt'; worst='$(MODEL_RUNS)/$(MODEL_WORST)/inl.txt'; \

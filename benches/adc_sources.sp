@@ -1,6 +1,7 @@
 * HOSIC converter sources and loads
 
 .include ../spice/hosic_adc.spice
+.options klu
 
 * Timing: t0 is the start of the first conversion, after the supply ramp
 .param t0=1.2u tconv=54u tcycle=400n

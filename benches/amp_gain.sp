@@ -1,6 +1,7 @@
 * HOSIC amplifier gain over the output swing
 
 .include core_fixture.sp
+.options klu
 
 * Cyclic mode held in phase 2 after reset, C1 bottom plates swept through VCM
 .param cm_t1=3u cm_t2=13u cm_t3=33u cm_low=-0.55 cm_high=0.55

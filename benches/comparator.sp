@@ -1,6 +1,7 @@
 * HOSIC comparator thresholds and decision time
 
 .option noinit
+.options klu
 .include ../spice/hosic_decision.spice
 
 * Supply and references

@@ -2,6 +2,7 @@
 
 .include ../spice/hosic_integrator.spice
 .include ../spice/hosic_adc.spice
+.options klu
 .param vin=0.35 logic_delay=10p
 
 .include supplies.sp

@@ -49,7 +49,7 @@ if {[catch {
     set amplitude [expr {0.95 * $vref}]
     set codes [measure::read_codes [model::convert $program $folder sine $parameters $seed \
         [list +signal=sine +count=$sine_count +cycles=$sine_cycles +amplitude=$amplitude]]]
-    set dynamic [measure::enob $codes $sine_cycles]
+    set dynamic [model::sine_enob $codes $sine_cycles]
     set channel [open [file join $folder spectrum.txt] w]
     set bin 0
     foreach level [measure::spectrum $codes] {
@@ -87,20 +87,32 @@ if {[catch {
         incr index
     }
     set channel [open [file join $folder centres.txt] w]
+    set placed 0
     foreach code [lsort -integer [dict keys $sums]] {
         if {[dict exists $hits [expr {$code - 1}]] && [dict exists $hits [expr {$code + 1}]]} {
             set centre [expr {[dict get $sums $code] / [dict get $hits $code]}]
             puts $channel [format %.9f [expr {$centre * 2.0 * $vref / 2048 - $vref}]]
+            incr placed
         }
     }
     close $channel
     set centres [list +signal=list +inputs=[file join $folder centres.txt]]
 
+    # Count every code from 1 to 2046 that got no centre as a code that moves
+    # Such a code is missing from the ramp, so it can't keep its code, and a broken converter that
+    # reaches few codes must not pass for want of codes to test.
+    set unplaced [expr {2046 - $placed}]
+    puts "$placed codes have a centre, $unplaced of codes 1 to 2046 have none"
+
     # Offset each comparator by 100 mV either way, noise off, and count the codes that move
     # The same comparison with the noise on, every run with the same draws, is printed apart: a draw
     # that moves a conversion off its code centre lets the offset move a transition across it.
-    set changed [changed_codes $program $folder centres $quiet $seed $centres]
-    set noisy [changed_codes $program $folder noisy $parameters $seed $centres]
+    set changed $unplaced
+    set noisy $unplaced
+    if {$placed > 0} {
+        incr changed [changed_codes $program $folder centres $quiet $seed $centres]
+        incr noisy [changed_codes $program $folder noisy $parameters $seed $centres]
+    }
 } message]} {
     puts stderr "Error: $message"
     exit 1
@@ -108,10 +120,15 @@ if {[catch {
 
 # Print the parameters and the figures
 set lsb [expr {2.0 * $vref / 2048}]
-puts [format "lambda_measured = %.5f" [dict get $checks lambda_measured]]
-puts [format "cyclic_gain_measured = %.5f" [dict get $checks cyclic_gain_measured]]
+puts [format "lambda = %.5f" [dict get $parameters lambda]]
+puts [format "cyclic_gain = %.5f" [dict get $parameters cyclic_gain]]
+puts [format "out_min = %.3f" [dict get $parameters out_min]]
+puts [format "out_max = %.3f" [dict get $parameters out_max]]
 puts [format "dac_pos = %.6f" [dict get $parameters dac_pos]]
 puts [format "dac_neg = %.6f" [dict get $parameters dac_neg]]
+foreach name {dac_error_pos_pct dac_error_neg_pct} {
+    puts [format "$name = %.4f" [dict get $checks $name]]
+}
 puts [format "offset_mv = %.4f" [expr {1000 * [dict get $parameters offset]}]]
 puts [format "threshold_hi_mv = %.2f" [expr {1000 * [dict get $parameters threshold_hi]}]]
 puts [format "threshold_lo_mv = %.2f" [expr {1000 * [dict get $parameters threshold_lo]}]]

@@ -1,6 +1,7 @@
 * HOSIC integrator offset after storage
 
 .include core_fixture.sp
+.options klu
 
 * Zero input, reset and four integrating cycles
 vinp inp_source 0 dc {vcm} PWL(0 0 400n {vcm})

@@ -1,6 +1,7 @@
 * HOSIC phase-2 settling of the integrator core
 
 .include core_fixture.sp
+.options klu
 
 * Phase-2 length, stretched in the second run to find the settled levels
 .param tphase2=149n

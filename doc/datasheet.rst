@@ -57,6 +57,7 @@ IBIAS                     in     10 µA into a diode           bias current
 PHIR, PHIRE               in     CMOS                         reset, and offset storage on C_H
 PHI1, PHI1E               in     CMOS                         sampling, and the early end of the C1 tie
 PHI2                      in     CMOS                         charge transfer and DAC
+PHI2E                     in     CMOS                         summing-node and C_M switches, open one slot before PHI2 falls
 PHIC                      in     CMOS                         comparator strobe
 MODE                      in     CMOS                         high for incremental, low for cyclic
 CMPHI, CMPLO              out    CMOS                         latched decisions, Vd > +Vref/4 and Vd > -Vref/4
@@ -71,7 +72,7 @@ clk          in     40 MHz master clock
 rst_n        in     asynchronous reset, active low; released two clock edges after it rises
 start        in     starts a conversion; a start during a conversion restarts it
 cmphi, cmplo in     decisions from ``hosic_adc``
-phir … mode  out    the seven phases, each straight from a flip-flop
+phir … mode  out    the eight phases, each straight from a flip-flop
 code[10:0]   out    code of the last complete conversion
 done         out    one clock period high when code changes
 ============ ====== ====================================================================
@@ -94,9 +95,10 @@ start of cycle 0 to the end of cycle 129.
 
    slot        0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15
                |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-   PHI1        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________________________
-   PHI1E       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____________________________
-   PHI2        ___________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____
+   PHI1        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____________________________
+   PHI1E       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________________________________
+   PHI2        ________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____
+   PHI2E       ________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________
    PHIC        _____________________________________________‾‾‾
    decision read by hosic_seq at the end of slot 15 ------------^
 
@@ -106,8 +108,14 @@ start of cycle 0 to the end of cycle 129.
    MODE        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________
    PHI1 … PHIC                 cycles 2 to 134 as above
 
-A decision latched in slot 15 of cycle k sets the DAC in phase 2 of cycle
-k + 1. The sequencer samples the latches at the clock edge that ends slot
+PHI1 spans slots 0 to 6 and PHI1E slots 0 to 5, slot 7 keeps the phases
+apart, PHI2 spans slots 8 to 14 and PHI2E slots 8 to 13. PHI2E opens the
+summing-node and C_M switches one slot before PHI2 releases the C1 bottom
+plates from their DAC level, so the charge of the DAC switches, which
+depends on the level they pass, never reaches the summing node. PHI2 falls
+on the edge that raises PHIC, and a new decision reaches the DAC decode
+only after the summing node is already open. A decision latched in slot 15
+of cycle k sets the DAC in phase 2 of cycle k + 1. The sequencer samples the latches at the clock edge that ends slot
 15 of every cycle, 135 samples a conversion, and drops the last one. The
 code and a one-period done pulse follow at the end of cycle 134.
 
@@ -120,7 +128,7 @@ Using the converter
 
 #. Supply 1.62 to 1.98 V, the references VREFP = 1.3 V, VREFN = 0.5 V,
    VCM = 0.9 V and VSUM = 0.5 V, and 10 µA into IBIAS.
-#. Connect the seven phases of ``hosic_seq`` to ``hosic_adc`` and the two
+#. Connect the eight phases of ``hosic_seq`` to ``hosic_adc`` and the two
    decisions back, and clock ``hosic_seq`` at 40 MHz.
 #. Release rst_n, wait two clock periods, and raise start for one clock
    period. Hold start high, or raise it again at done, to convert back to

@@ -163,7 +163,36 @@ Switch on-resistance near its limit
 Ladder decoupling far too large
    Sizing the tap capacitors for a 1 mV kick gave 23.6 pF a tap, which no
    kick needs, since the thresholds have 100 mV of redundancy. Each tap has
-   1 pF, so a 20 fC kick moves it about 20 mV and settles in 19 ns.
+   1 pF, so a 20 fC kick moves it about 20 mV. With the 9.95 kOhm units of
+   the first ladder it settled in 19 ns. The lengthened units below make
+   the tap resistance five times higher, which a 400 ns cycle still covers.
+
+Ladder current lowered the DAC levels
+   The threshold ladder drew 10 uA from the reference pins, and the DAC
+   takes its levels from the same pins, so the 50 Ohm in each reference lead
+   of the testbenches put the pins 1.0 mV closer together than Vref. The
+   transfer deck read both DAC levels 0.124 % of Vref low on the schematic
+   at tt, about 1.1 LSB of gain error at +0.7 V, and 0.003 % high with ideal
+   references. The ladder units are now 0.35 by 50 um (50.8 kOhm, 2 uA in
+   all), and the levels read -0.023 %. Units of 100 um would leave
+   -0.011 %, but the 2 pF on each tap then settles from the supply ramp so
+   slowly that the tap midpoint is still 47 mV low at the first strobe at
+   ss_cold (doc/runs/dac_level.txt).
+
+DAC switches released before the summing node
+   At the end of phase 2, P2_EN and the DAC enables fell from one edge of
+   PHI2 through two gates each. On the extracted core P2_EN was the slower
+   line, so the DAC switches opened while C1 still reached the summing
+   node, and their channel charge, which depends on the level they pass,
+   was integrated with the DAC level. The transfer deck read the DAC levels
+   0.322 % high and 0.309 % low of Vref, and +0.7 V converted 4 LSB low at
+   tt and ff_hot. The summing-node and C_M switches now follow PHI2E, which
+   falls one slot before PHI2. Ending phase 2 of the summing node one slot
+   earlier instead left 0.48 mV of settling error at ss_hot against the
+   0.195 mV allowed, so phase 2 moved one slot earlier into the slot that
+   sampling gave up (PHI1 now lasts 175 ns). The transfer bench now reads
+   the levels within 0.05 % of Vref, and +0.7 V converts to 1920 at tt and
+   ff_hot before the ladder change and 1919 at tt after it.
 
 res_high_po pin order
    xschem writes res_high_po as M, P, B, so the head resistance of the model
@@ -445,12 +474,29 @@ Digit sources on the comparator outputs
 A latch fault that stops the model bench
    With the LO latch taking its comparator outputs the other way round, the
    transfer block runs read the charge of the wrong digits, the model's
-   sine clips and the model bench stops, which sign-off does not count as a
-   catch. That fault stays planted and listed on ``signoff/pending``. The
-   comparator bench now instantiates ``hosic_decision``, the ladder and
-   comparators of ``hosic_adc``, so the thresholds that the model takes
-   follow the product's wiring. A planted LO comparator wired to the
-   ladder taps the other way round leaves the model's ENOB at 10.48 bits
-   at tt, because the testbench's search stops at 0 V and the digits
-   still overlap, but a 100 mV comparator offset then moves hundreds of
-   code centres, so that fault is caught by comparator_offset_tolerance.
+   sine clipped and the model bench stopped, which sign-off does not count
+   as a catch. The bench now reads whatever levels the DAC applies, fits the
+   sine to a clipped record as to any other, and counts every code that its
+   ramp never reaches as a code that moves. One run of the model bench at
+   tt on a copy with that fault planted printed an ENOB of 0.907 bit, an
+   INL of 814 LSB, a DAC level of -199.88 % of Vref for digit -1 and 2046
+   moved codes. The fault is aimed at the dac_level row of the short
+   transfer bench, which reads the same -199.88 %. The comparator bench
+   instantiates ``hosic_decision``, the ladder and comparators of
+   ``hosic_adc``, so the thresholds that the model takes follow the
+   product's wiring. A planted LO comparator wired to the ladder taps the
+   other way round reads a LO threshold near 0 V in the comparator bench,
+   because its search stops at 0 V, and is caught by threshold_lo.
+
+Capacitor ratios in the model
+   The model computed λ and the cyclic gain from the capacitor values of the
+   netlist, so a copy with C3 left in during cyclic mode (cyclic gain 1.5)
+   moved its codes by up to 4 LSB but no model row, since the transfer run
+   that measured the broken gain was only printed. The model now takes
+   both gains from that run, and the planted C3 fault reads an ENOB of 8.9
+   bits at every corner. Read per half, the gains of the schematic's equal
+   halves differ by 1.1 %, because each half's output also carries the
+   common-mode response, so the model takes the differential gains. The
+   settling deck is no longer one of the model's block runs, because the
+   transfer run at the converter's own timing already carries the settling
+   error, and reading it again counted it twice.

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn. The reviewers worked
 failing cases through it by hand. Each finding below was fixed in the plan
 and is now covered by a row, a testbench or a recorded run. The second table
 holds the cases of a later reading of the plan, and the third the cases
-found when the first converter was run again. Rows are the rows of
-``signoff/hosic.toml``, and recorded runs are in ``doc/runs``.
+found when the first converter was run again. The fourth holds the cases
+of the review of the complete converter, whose integrator core was drawn.
+Rows are the rows of ``signoff/hosic.toml``, and recorded runs are in
+``doc/runs``.
 
 Findings of the first review
 ----------------------------
@@ -72,7 +74,8 @@ Findings of the first review
      - Row ``comparator_offset_tolerance`` of the model bench at every
        corner, on the centres of the model's own codes with the noise off,
        and ``tests/model.test``. The planted circuit fault
-       ``tests/faults/lo_latch_swapped.patch`` must fail row ``enob``.
+       ``tests/faults/lo_taps_swapped.patch`` must fail row
+       ``threshold_lo``.
    * - 7
      - Nothing forced the drawn core through DRC, LVS and extraction.
      - medium
@@ -197,3 +200,101 @@ found there, and each is now covered as below.
        codes and offsets agree with the 1 ns runs.
      - ``doc/runs/pilot.txt``, and the real and user time of CI in the
        README.
+
+Cases of the review of the complete converter
+---------------------------------------------
+
+The converter with its drawn core was read as netlists, layout and model,
+and short block runs were made on the extracted core. Three cases need the
+core redrawn, which is the next step of the layout, and stay open until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Phase 2 released the DAC switches and the summing-node switches on
+       one edge. On the extracted core the summing-node enable was the
+       slower line, so the level-dependent charge of the DAC switches was
+       integrated: the DAC levels read +0.322 % and -0.309 % of Vref, and
+       +0.7 V converted 4 LSB low at tt and ff_hot.
+     - high
+     - A new phase, PHI2E, drives the summing-node and C_M switches and
+       falls one slot before PHI2. Phase 2 starts one slot earlier, so the
+       summing node still has 150 ns to settle.
+     - Row ``dac_level`` of the ``transfer`` testbench (±0.2 % of Vref) at
+       every corner, and ``code_at_corners``.
+   * - 2
+     - The strobe rose on the edge that ended phase 2, so a skew of half a
+       nanosecond between phase inputs let a new decision reach a DAC
+       switch while the summing node was still joined.
+     - medium
+     - The fix of case 1. A new decision reaches the DAC decode at the
+       earliest a slot after the summing node opened. The converter
+       testbenches drive every phase edge on a slot boundary as
+       ``hosic_seq`` does, so PHI2 falls as PHIC rises.
+     - Testbench ``race`` and row ``race_margin`` (at least 10 ns from the
+       summing node opening to any DAC enable moving, with each phase
+       input 1 ns early and 1 ns late, at ss_cold, ss_hot and ff_hot).
+   * - 3
+     - The drawn core bends its capacitor ratios: λ reads 0.4884 and the
+       cyclic gain 1.9647 at tt against 0.5000 and 1.9996 on the
+       schematic, because the routing channel gives a net and its twin
+       different neighbours.
+     - high
+     - Open: the core is redrawn with each net and its twin at mirror
+       places.
+     - Rows ``lambda`` and ``cyclic_gain`` (within 0.5 % of the schematic)
+       at every corner, listed on ``signoff/pending`` with their figures
+       until the core is redrawn.
+   * - 4
+     - The summing nodes and C1 top plates cross every enable track
+       unshielded, 0.425 fF from each DAC enable onto a summing node.
+     - medium
+     - Open: the redrawn core keeps the enable tracks clear of the
+       summing-node switches, with a VSS shield where a crossing remains.
+     - The coupling table of the redrawn core.
+   * - 5
+     - The model computed λ and the cyclic gain from capacitor values, so a
+       broken cyclic stage moved no model row. Its output limits were
+       fixed above the supply at ss, and its noise test passed a factor of
+       2.
+     - high
+     - The model takes λ, the cyclic gain and the DAC levels from the
+       transfer run and its output limits from the gain run, where the
+       gain has fallen 20 dB. C_M is reset in phase 1, so the model lets it
+       load the summing node alone. The noise test holds ±20 %.
+     - The planted fault ``tests/faults/c3_in_cyclic.patch``, which keeps C3
+       in cyclic mode and must fail row ``enob``, and ``tests/model.test``.
+   * - 6
+     - The layout script had grown into a generator with a channel router,
+       a row placer and a track-ordering solver, whose list order caused
+       case 3.
+     - medium
+     - Open: one half drawn with explicit coordinates and a listed track
+       table, mirrored once.
+     - The length of the redrawn script and its coupling table.
+   * - 7
+     - A clean-clone CI run took 62.3 minutes and 373 CPU-minutes on 8
+       cores, too much for a 2-core machine.
+     - medium
+     - KLU in every transient testbench, the extracted core simulated with
+       its parallel fingers merged, the model bench without a settling run
+       of its own, and planted faults aimed at short testbenches.
+     - ``doc/runs/ci_time.txt``, and the real and user time of CI in the
+       README.
+   * - 8
+     - A planted fault that stops the model bench is no catch, and the LO
+       latch fault did.
+     - medium
+     - The model bench reads whatever levels the DAC applies and converts
+       with them, and a clipped record still gives an ENOB. It stops only
+       when a run cannot be made or read.
+     - The planted fault ``tests/faults/lo_latch_swapped.patch``, caught by
+       row ``dac_level``.

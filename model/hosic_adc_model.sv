@@ -19,18 +19,18 @@ module hosic_adc_model (
     output logic cmplo
 );
 
-    // Capacitors of each half (F), from the simulated netlist
+    // Capacitors of each half (F), from the simulated netlist, for the finite-gain terms alone
     real c1_p = 300e-15, c2_p = 300e-15, c3_p = 300e-15, cm_p = 50e-15, csum_p = 0.0;
     real c1_n = 300e-15, c2_n = 300e-15, c3_n = 300e-15, cm_n = 50e-15, csum_n = 0.0;
+
+    // Measured gains of a transfer near VCM, incremental (C1 over C2 and C3) and cyclic (1 plus C1 over C2)
+    real lambda = 0.5, cyclic_gain = 2.0;
 
     // Amplifier DC gain at output levels 0.5 V to 1.3 V in 0.1 V steps
     real gain [0:8];
 
-    // Output swing limits of each half (V)
-    real out_min = 0.1, out_max = 1.7;
-
-    // Fraction of a step still missing when phase 2 ends
-    real settle_error = 0.0;
+    // Output levels where the gain has fallen 20 dB (V)
+    real out_min = 0.0, out_max = 1.8;
 
     // Differential DAC levels of digits +1 and -1, as fractions of Vref
     real dac_pos = 1.0, dac_neg = -1.0;
@@ -98,6 +98,8 @@ module hosic_adc_model (
             "c3_n": c3_n = value;
             "cm_n": cm_n = value;
             "csum_n": csum_n = value;
+            "lambda": lambda = value;
+            "cyclic_gain": cyclic_gain = value;
             "gain_0": gain[0] = value;
             "gain_1": gain[1] = value;
             "gain_2": gain[2] = value;
@@ -109,7 +111,6 @@ module hosic_adc_model (
             "gain_8": gain[8] = value;
             "out_min": out_min = value;
             "out_max": out_max = value;
-            "settle_error": settle_error = value;
             "dac_pos": dac_pos = value;
             "dac_neg": dac_neg = value;
             "offset": offset = value;
@@ -148,18 +149,23 @@ module hosic_adc_model (
     endfunction
 
     // Move one half's charge in phase 2
-    // Finite gain A leaves the summing node at -Vout/A, so the output keeps (1 + 1/(A*beta0))
-    // of its old level and gets 1/(1 + 1/(A*beta)) of the new charge.
+    // Finite gain A leaves the summing node at -Vout/A, so the output keeps (1 + 1/(A*beta0)) of its
+    // old level and gets 1/(1 + 1/(A*beta)) of the new charge. C_M is reset in every phase 1, so it
+    // loads the summing node in phase 2 alone and carries no charge from one cycle to the next.
+    // The measured gains hold the finite-gain loss at VCM, which is taken out before the model applies
+    // it again, and the settling error of phase 2 at the converter's own timing, which stays in.
     function automatic real transfer(input real level, input real moved, input real c1, input real c2,
                                      input real c3, input real cm, input real csum, input logic incremental);
-        real feedback, lambda, beta, beta0, a, settled, next;
+        real feedback, beta, beta0, a, loss, loss0, applied, next;
         feedback = incremental ? c2 + c3 : c2;
-        lambda = c1 / feedback;
         beta = feedback / (feedback + c1 + cm + csum);
-        beta0 = feedback / (feedback + cm + csum);
+        beta0 = feedback / (feedback + csum);
+        a = gain_at(vcm);
+        loss = 1.0 + 1.0 / (a * beta);
+        loss0 = 1.0 + 1.0 / (a * beta0);
+        applied = incremental ? lambda * loss : cyclic_gain * loss - loss0;
         a = gain_at(vcm + level);
-        settled = (level * (1.0 + 1.0 / (a * beta0)) + lambda * moved) / (1.0 + 1.0 / (a * beta));
-        next = settled - settle_error * (settled - level);
+        next = (level * (1.0 + 1.0 / (a * beta0)) + applied * moved) / (1.0 + 1.0 / (a * beta));
         if (vcm + next > out_max)
             next = out_max - vcm;
         if (vcm + next < out_min)

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tools measure.tcl]
+source [file join $root tools hosic.tcl]
 
 proc case_file {name} {
     file join $::here cases $name
@@ -59,10 +60,82 @@ test reset-noise-undivided {2 LSB frozen in reset spreads the codes by about 2 L
     expr {$deviation > 1.6 && $deviation < 2.4 ? "ok" : $deviation}
 } -result ok
 
-test cycle-noise-averaged {2 LSB drawn every cycle averages to well under 1 LSB} -body {
+# 16 LSB drawn afresh every cycle averages over the 128 incremental samples to 16/sqrt(128) LSB, with
+# 1 % more from the cyclic samples, and quantisation adds 1/12 LSB squared: 1.45 LSB in all.
+test cycle-noise-averaged {16 LSB drawn every cycle spreads the codes by 1.45 LSB, within 20 %} -body {
     set deviation [spread [convert $centre +hosic_params=[case_file model_cycle_noise.params]]]
-    expr {$deviation > 0.1 && $deviation < 0.6 ? "ok" : $deviation}
+    expr {$deviation > 1.16 && $deviation < 1.74 ? "ok" : $deviation}
 } -result ok
+
+# Walk an ideal converter with the given transfer gains and rebuild its code
+proc reference_code {vin lambda cyclic} {
+    set vref 0.8
+    set state 0.0
+    set applied 0
+    set record {{0 1} {0 1}}
+    for {set cycle 2} {$cycle < 135} {incr cycle} {
+        if {$cycle <= 129} {
+            set state [expr {$state + $lambda * ($vin - $applied * $vref)}]
+        } else {
+            set state [expr {$state + ($cyclic - 1.0) * ($state - $applied * $vref)}]
+        }
+        set pair [list [expr {$state > $vref / 4.0}] [expr {$state > -$vref / 4.0}]]
+        lappend record $pair
+        set applied [hosic::digit {*}$pair]
+    }
+    hosic::reconstruct $record
+}
+
+# List 24 inputs spread over the range, none on a transition
+set spread_values {}
+for {set index 0} {$index < 24} {incr index} {
+    lappend spread_values [format %.6f [expr {-0.7531 + 0.0653 * $index}]]
+}
+set spread_inputs [file join $work spread.txt]
+set channel [open $spread_inputs w]
+puts -nonewline $channel [join $spread_values \n]\n
+close $channel
+
+test transfer-gains-ideal {the default gains 0.5 and 2 give the codes of the ideal walk} -body {
+    set codes [convert $spread_inputs]
+    set expected {}
+    foreach vin $spread_values {
+        lappend expected [reference_code $vin 0.5 2.0]
+    }
+    expr {$codes eq $expected ? "ok" : [list $codes $expected]}
+} -result ok
+
+test transfer-cyclic-gain {a cyclic gain of 1.5 gives the codes of a walk with that gain, several off the ideal} -body {
+    set codes [convert $spread_inputs +hosic_params=[case_file model_cyclic_gain.params]]
+    set expected {}
+    set moved 0
+    foreach vin $spread_values {
+        set code [reference_code $vin 0.5 1.5]
+        lappend expected $code
+        if {$code != [reference_code $vin 0.5 2.0]} {
+            incr moved
+        }
+    }
+    list [expr {$codes eq $expected ? "ok" : [list $codes $expected]}] [expr {$moved >= 6 ? "moved" : $moved}]
+} -result {ok moved}
+
+test transfer-lambda {an incremental gain of 0.25 gives the codes of a walk with that gain, several off the ideal} -body {
+    set codes [convert $spread_inputs +hosic_params=[case_file model_lambda.params]]
+    set expected {}
+    set moved 0
+    foreach vin $spread_values {
+        set code [reference_code $vin 0.25 2.0]
+        lappend expected $code
+        if {$code != [reference_code $vin 0.5 2.0]} {
+            incr moved
+        }
+    }
+    list [expr {$codes eq $expected ? "ok" : [list $codes $expected]}] [expr {$moved >= 6 ? "moved" : $moved}]
+} -result {ok moved}
+
+test output-limits {outputs held within 50 mV of VCM never reach a threshold, so every code is 1024} -body {
+    lsort -unique [convert $spread_inputs +hosic_params=[case_file model_clipped.params]]
+} -result 1024
 
 test noise-repeats {the same seed gives the same codes, another seed others} -body {
     set first [convert $centre +hosic_params=[case_file model_reset_noise.params] +hosic_seed=3]

@@ -217,39 +217,104 @@ proc model::capacitors {folder netlist} {
     return $total
 }
 
-# Read the gain table of the DC operating points
+# Read the gain table at the nine output levels
 proc model::gain_table {text} {
+    set levels {}
     set table {}
     foreach line [split $text \n] {
-        if {[regexp {^gain p (\d+) (\S+) (\S+)\s*$} $line -> index level gain]} {
-            if {![string is double -strict $gain] || $gain <= 0} {
+        if {[regexp {^(level|gain) p\s} $line]} {
+            if {![regexp {^(level|gain) p (\d+) (\S+)\s*$} $line -> kind index value]
+                    || ![string is double -strict $value] || $value <= 0} {
                 error "garbled gain line: $line"
             }
-            if {abs($level - (0.5 + 0.1 * $index)) > 0.005} {
-                error "gain point $index landed at $level V"
+            if {$kind eq "level"} {
+                dict set levels $index $value
+            } else {
+                dict set table gain_$index $value
             }
-            dict set table gain_$index $gain
         }
     }
     if {[dict size $table] != 9} {
         error "the gain run gave [dict size $table] of its 9 points"
     }
+    for {set index 0} {$index < 9} {incr index} {
+        if {![dict exists $levels $index]} {
+            error "the gain run gave no level for point $index"
+        }
+        set level [dict get $levels $index]
+        if {abs($level - (0.5 + 0.1 * $index)) > 0.005} {
+            error "gain point $index landed at $level V"
+        }
+    }
     return $table
+}
+
+# Find the output levels where the gain has fallen 20 dB below its value at 0.9 V
+# Each side is stepped outward from the table until a point falls below a tenth of that gain, and the
+# level is interpolated in log gain between that point and the one before. A side whose gain never
+# falls that far within the supply ends at the last level reached.
+proc model::swing_limits {text table} {
+    set threshold [expr {0.1 * [dict get $table gain_4]}]
+    set points {}
+    foreach line [split $text \n] {
+        if {[regexp {^swing\s} $line]} {
+            if {![regexp {^swing (level|gain) (1|-1) (\d+) (\S+)\s*$} $line -> kind side index value]
+                    || ![string is double -strict $value]} {
+                error "garbled swing line: $line"
+            }
+            dict set points $side,$index,$kind $value
+        }
+    }
+    set limits {}
+    foreach side {1 -1} name {out_max out_min} {
+        set index 0
+        set previous {}
+        set limit {}
+        while {[dict exists $points $side,$index,gain]} {
+            if {![dict exists $points $side,$index,level]} {
+                error "the gain run gave no level for swing point $index on side $side"
+            }
+            set level [dict get $points $side,$index,level]
+            set gain [dict get $points $side,$index,gain]
+            if {$gain < $threshold} {
+                if {$previous eq ""} {
+                    set limit $level
+                } else {
+                    lassign $previous last_level last_gain
+                    set fraction [expr {log($last_gain / $threshold) / log($last_gain / max($gain, 1e-12))}]
+                    set limit [expr {$last_level + $fraction * ($level - $last_level)}]
+                }
+                break
+            }
+            set previous [list $level $gain]
+            incr index
+        }
+        if {$limit eq ""} {
+            if {$previous eq ""} {
+                error "the gain run gave no swing points on side $side"
+            }
+            set limit [lindex $previous 0]
+        }
+        dict set limits $name $limit
+    }
+    return $limits
 }
 
 # Read the differential outputs of the transfer cases
 proc model::transfer_outputs {text} {
     set outputs {}
     foreach line [split $text \n] {
-        if {[regexp {^transfer (\d+) (\d+) (\S+)\s*$} $line -> case cycle value]} {
-            if {![string is double -strict $value]} {
-                error "garbled transfer line: $line"
-            }
-            dict set outputs $case,$cycle [expr {$value * 1e-6}]
+        if {![regexp {^transfer\s} $line]} {
+            continue
         }
+        if {![regexp {^transfer (\d+) (\d+) (\S+)\s*$} $line -> case cycle value]
+                || ![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "garbled transfer line: $line"
+        }
+        dict set outputs $case,$cycle [expr {$value * 1e-6}]
     }
     foreach case {0 1 2 3} {
-        foreach cycle {1 2 3 4 5} {
+        foreach cycle {1 2 3 4} {
             if {![dict exists $outputs $case,$cycle]} {
                 error "the transfer run gave no output for case $case at cycle $cycle"
             }
@@ -258,11 +323,15 @@ proc model::transfer_outputs {text} {
     return $outputs
 }
 
-# Turn the transfer cases into DAC levels and offset
+# Turn the transfer cases into DAC levels, offset and gains
 # The second transfer of each case is used, because the first after reset starts with the C1 bottom
 # plates at VCM and moves extra charge through their couplings. Differences from the case with no
 # input and digit 0 remove the offset, and ratios to the 150 mV input remove the gain. The DAC cases
-# take +0.7 V and -0.7 V in, so each DAC level is what is left of the step after that input.
+# take +0.7 V and -0.7 V in, so each DAC level is what is left of the step after that input. A circuit
+# that applies a wrong level still gives figures, because every level is read, not assumed.
+# The gains are differential alone. A half's output also carries the common-mode response, which
+# moves both halves alike, so a half's own gain can't be told from it (read that way, the two halves
+# of the schematic differ by 1.1 % in cyclic gain at tt).
 proc model::transfer_levels {outputs vref} {
     set step [expr {[dict get $outputs 0,3] - [dict get $outputs 0,2]}]
     set input [expr {([dict get $outputs 3,3] - [dict get $outputs 3,2] - $step) / 0.15}]
@@ -271,17 +340,27 @@ proc model::transfer_levels {outputs vref} {
     }
     set positive [expr {[dict get $outputs 1,3] - [dict get $outputs 1,2] - $step}]
     set negative [expr {[dict get $outputs 2,3] - [dict get $outputs 2,2] - $step}]
-    set levels [dict create \
-        dac_pos [expr {(0.7 - $positive / $input) / $vref}] \
-        dac_neg [expr {(-0.7 - $negative / $input) / $vref}] \
-        offset [expr {$step / $input}] \
-        lambda_measured $input]
 
     # Cyclic gain of the residue left by the 150 mV input
     set residue [expr {[dict get $outputs 3,3] - [dict get $outputs 0,3]}]
     set doubled [expr {[dict get $outputs 3,4] - [dict get $outputs 0,4]}]
-    dict set levels cyclic_gain_measured [expr {$doubled / $residue}]
-    return $levels
+    if {$residue == 0} {
+        error "the 150 mV input left no residue for the cyclic transfer"
+    }
+    dict create \
+        dac_pos [expr {(0.7 - $positive / $input) / $vref}] \
+        dac_neg [expr {(-0.7 - $negative / $input) / $vref}] \
+        offset [expr {$step / $input}] \
+        lambda $input \
+        cyclic_gain [expr {$doubled / $residue}]
+}
+
+# Give the DAC level errors in % of Vref, each level's magnitude against Vref, and the larger one
+proc model::dac_errors {levels} {
+    set positive [expr {100.0 * ([dict get $levels dac_pos] - 1.0)}]
+    set negative [expr {100.0 * (-[dict get $levels dac_neg] - 1.0)}]
+    dict create dac_error_pos_pct $positive dac_error_neg_pct $negative \
+        dac_error_pct [expr {abs($negative) > abs($positive) ? $negative : $positive}]
 }
 
 # Run the block runs of one corner and return the model's parameters
@@ -294,24 +373,17 @@ proc model::parameters {folder} {
     # Gain over the output swing
     write_deck $folder gain ".include \"$root/benches/model_gain.sp\""
     set text [simulate $folder gain]
-    set parameters [dict merge $parameters [gain_table $text]]
+    set table [gain_table $text]
+    set parameters [dict merge $parameters $table [swing_limits $text $table]]
 
-    # DAC levels and offset
+    # DAC levels, offset and the gain of each transfer
+    # The gains are read at the converter's own phase timing, so they hold the settling error too.
     write_deck $folder transfer ".include \"$root/benches/model_transfer.sp\""
     set text [simulate $folder transfer]
     set levels [transfer_levels [transfer_outputs $text] $vref]
-    set checks [dict create lambda_measured [dict get $levels lambda_measured] \
-        cyclic_gain_measured [dict get $levels cyclic_gain_measured]]
-    foreach name {dac_pos dac_neg offset} {
+    foreach name {dac_pos dac_neg offset lambda cyclic_gain} {
         dict set parameters $name [dict get $levels $name]
     }
-
-    # Settling error, as a fraction of the input step of each transfer
-    write_deck $folder settling ".include \"$root/benches/settling.sp\""
-    simulate $folder settling
-    set first [expr {-[hosic::log_value [file join $folder settling.log] first_error_mv] / 800.0}]
-    set full [expr {[hosic::log_value [file join $folder settling.log] full_error_mv] / 800.0}]
-    dict set parameters settle_error [expr {($first + $full) / 2.0}]
 
     # Comparator trip points
     write_deck $folder comparator ".include \"$root/benches/comparator.sp\""
@@ -328,7 +400,28 @@ proc model::parameters {folder} {
     dict set parameters noise_reset [expr {sqrt(2.0) * $reset}]
     dict set parameters noise_cycle [expr {sqrt(2.0 * ($sample ** 2 + $transfer ** 2))}]
 
-    return [list $parameters $checks]
+    return [list $parameters [dac_errors $levels]]
+}
+
+# Measure SINAD and ENOB of the sine record, a clipped one too
+# A record that reaches either end of the range comes from a converter fault, since the sine stays
+# 0.45 dB inside full scale, so its ENOB is taken from the same sine fit and stands as a figure.
+proc model::sine_enob {codes cycles} {
+    set codes [measure::check_codes $codes "the record"]
+    set low [tcl::mathfunc::min {*}$codes]
+    set high [tcl::mathfunc::max {*}$codes]
+    if {$low > 0 && $high < $measure::full_scale - 1} {
+        return [measure::enob $codes $cycles]
+    }
+    puts "the sine clips: codes run from $low to $high"
+    set fit [measure::sine_fit $codes $cycles]
+    set amplitude [dict get $fit amplitude]
+    set rms [dict get $fit residual_rms]
+    if {$amplitude < 0.5 || $rms <= 0.0} {
+        error "the clipped record gives no sine fit (amplitude $amplitude codes, residual $rms)"
+    }
+    set sinad [expr {20.0 * log10($amplitude / sqrt(2.0) / $rms)}]
+    dict create sinad_db $sinad enob_bits [expr {($sinad - 1.76) / 6.02}]
 }
 
 # Write a parameter file for the model
@@ -350,7 +443,9 @@ proc model::build {folder {simulator verilator}} {
     puts "building the model with $simulator"
     if {$simulator eq "verilator"} {
         set directory [file join $folder verilated]
-        set command [list verilator --binary --timing -Wno-fatal -O3 --top-module hosic_model_tb -Mdir $directory {*}$files]
+        # Compile the model's own code at -O2 in place of Verilator's -Os, to run the long records faster
+        set command [list verilator --binary --timing -Wno-fatal -O3 -MAKEFLAGS OPT_FAST=-O2 \
+            --top-module hosic_model_tb -Mdir $directory {*}$files]
         set program [list [file join $directory Vhosic_model_tb]]
     } else {
         set compiled [file join $folder model.vvp]

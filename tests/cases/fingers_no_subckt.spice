@@ -1,0 +1,3 @@
+* fingers, extracted by Magic
+X1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=2 ps=6 w=2 l=1
+X2 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=2 ps=6 w=2 l=1

@@ -150,29 +150,45 @@ you change its sizes there.
 extracted core, and the planted layout fault). `signoff/hosic.toml` lists
 the core with its layout, so every row of the converter simulates the
 extracted core (capacitance only) together with the schematics of the other
-blocks. The run record is `doc/runs/hosic_integrator_layout.txt`.
+blocks. `make extracted` takes Magic's flat netlist of the core and merges
+the parallel fingers of each device with `tools/merge_fingers.tcl` (369
+MOSFETs into 191), and every configuration simulates that netlist through
+its `extracted` key. A merged device keeps one finger's width and length,
+because the kit's corner shifts and model bins follow the finger width,
+and takes the finger count as `m` and as `mult`, which the kit's models use
+to scale the mismatch draw to the spread of the fingers' mean. Every
+capacitor is kept. `doc/runs/ci_time.txt` compares the two netlists. The run record is `doc/runs/hosic_integrator_layout.txt`.
 
 ## Model and sequencer
 
 `model/hosic_adc_model.sv` is a real-number model of hosic_adc with the same
-ports and phases. Each half's output moves in phase 2 by the charge of C1
-over the feedback capacitance, with the leak and gain error of the
-amplifier's finite gain at its output level, and falls short of the settled
-step by the settling error. The comparators trip at the measured thresholds
-plus any offset you give them, and the DAC applies the measured levels of
-digits +1 and -1. The noise that C_H freezes in reset is drawn once a
-conversion, the sampling and transfer noise every cycle, all from a fixed
-seed. The model bench (`benches/model.tcl`) takes every parameter from
-short block runs of the same netlists at the same corner: the capacitors
-from the netlist (extracted for the core) and an AC run of each drawn unit
-size, the gain from AC runs at nine output levels, the DAC levels and
-offset from a few cycles of transient (`benches/model_transfer.sp`), and
-the settling error, thresholds and noise from the settling, comparator and
-noise decks. It then runs the model in Verilator with `hosic_seq` and
-prints ENOB from a 4096-conversion sine, INL and DNL from a slow ramp, and
-the codes that move when either comparator is 100 mV off. The model holds
-no common-mode state, since the comparators see the differential output
-alone; the output common mode is judged on transistors by `cm_drift`.
+ports and phases. Each half's output moves when PHI2E releases the summing
+node, by the charge of its sample less the DAC level times the measured
+transfer gain (λ in incremental mode, the cyclic gain less one in cyclic
+mode), with the leak of the amplifier's finite gain at its output level,
+and stops at the measured output limits. C_M is reset in every phase 1, so
+it carries no charge from one cycle to the next and only loads the
+summing node. The comparators trip at the measured thresholds plus any
+offset you give them, and the DAC applies the measured levels of digits +1
+and -1. The noise that C_H freezes in reset is drawn once a conversion, the
+sampling and transfer noise every cycle, all from a fixed seed. The model
+bench (`benches/model.tcl`) takes every parameter from short block runs of
+the same netlists at the same corner: λ, the cyclic gain, the DAC levels
+and the offset from a reset and three charge transfers
+(`benches/model_transfer.sp`, which also serves the transfer bench), the
+gain at nine output levels and the output limits, where the gain has
+fallen 20 dB below its value at VCM, from `benches/model_gain.sp`, the
+capacitors that set the feedback factors from the netlist (extracted for
+the core), and the thresholds and noise from the comparator and noise
+decks. The settling error is not read apart, because the transfer run at
+the converter's own timing already carries it. The bench then runs the
+model in Verilator with `hosic_seq` and prints ENOB from a 4096-conversion
+sine, INL and DNL from a slow ramp, and the codes that move when either
+comparator is 100 mV off. A circuit that applies wrong levels still gives
+figures, so a broken DAC or latch reads as a low ENOB, and the bench stops
+only when a run cannot be made or read. The model holds no common-mode
+state, since the comparators see the differential output alone, and the
+output common mode is judged on transistors by `cm_drift`.
 
 `rtl/hosic_seq.sv` runs the converter from a 40 MHz clock and a start, and
 rebuilds the code; `doc/datasheet.rst` gives its ports and timing.
@@ -211,7 +227,8 @@ ff_hot, drawn into `doc/plots/model_linearity.png` and
 shortest bench of every block at the crossed corners), `make input-cm` (a
 conversion with the input common mode 10 mV above VCM), `make unit` (the
 tcltest suites alone), `make layout` (draws the integrator core with Magic
-into `build/gds/hosic_integrator.gds`), `make layout-plot` (redraws
+into `build/gds/hosic_integrator.gds`), `make extracted` (its extracted
+netlist with merged fingers), `make layout-plot` (redraws
 `doc/plots/hosic_integrator_layout.png` with KLayout) and `make plots`
 (one +0.7 V conversion at tt on the extracted core, drawn by gnuplot into
 `doc/plots/conversion.png`). The design-time runs
@@ -231,7 +248,8 @@ that every figure is judged.
 | PHIR | in | CMOS | reset: summing nodes, C1, C2, C3 and C_M to their rest levels |
 | PHIRE | in | CMOS | gate short of the offset storage, falls one slot (25 ns) before PHIR |
 | PHI1, PHI1E | in | CMOS | sampling, and the C1 top-plate tie that opens one slot earlier |
-| PHI2 | in | CMOS | charge transfer and DAC |
+| PHI2 | in | CMOS | DAC levels onto the C1 bottom plates |
+| PHI2E | in | CMOS | charge transfer: summing-node and C_M switches, open one slot (25 ns) before PHI2 falls |
 | PHIC | in | CMOS | comparator strobe |
 | MODE | in | CMOS | high from the start of cycle 0 to the end of cycle 129 (incremental), low in cycles 130 to 134 (cyclic) |
 | CMPHI, CMPLO | out | CMOS | latched decisions, Vd > +Vref/4 and Vd > −Vref/4 |
