@@ -11,15 +11,42 @@ set sine_cycles 127
 set ramp_steps 8
 set seed 1
 
+# Conversions that run at once
+set lanes 2
+
+# Convert the same signal with each set of parameters, a few at a time, and return the codes of each run
+proc convert_runs {program folder runs seed arguments} {
+    global lanes
+    set running {}
+    set codes {}
+    foreach {name parameters} $runs {
+        if {[llength $running] >= $lanes} {
+            set running [lassign $running oldest]
+            dict set codes [lindex $oldest 1] [measure::read_codes [model::convert_finish $oldest]]
+        }
+        lappend running [model::convert_start $program $folder $name $parameters $seed $arguments]
+    }
+    foreach conversion $running {
+        dict set codes [lindex $conversion 1] [measure::read_codes [model::convert_finish $conversion]]
+    }
+    return $codes
+}
+
 # Convert the code centres with each comparator offset in turn, and count the codes that differ
 proc changed_codes {program folder name parameters seed centres} {
-    set nominal [measure::read_codes [model::convert $program $folder $name $parameters $seed $centres]]
-    set changed {}
+    set runs [list $name $parameters]
     foreach comparator {hi lo} {
         foreach {sign offset} {plus 0.1 minus -0.1} {
-            set shifted [dict replace $parameters comparator_offset_$comparator $offset]
+            lappend runs ${name}_${comparator}_$sign [dict replace $parameters comparator_offset_$comparator $offset]
+        }
+    }
+    set results [convert_runs $program $folder $runs $seed $centres]
+    set nominal [dict get $results $name]
+    set changed {}
+    foreach comparator {hi lo} {
+        foreach sign {plus minus} {
             set run ${name}_${comparator}_$sign
-            set codes [measure::read_codes [model::convert $program $folder $run $shifted $seed $centres]]
+            set codes [dict get $results $run]
             set count 0
             set index 0
             foreach code $codes reference $nominal {
@@ -40,15 +67,34 @@ if {[catch {
     set folder $env(SIGNOFF_DIR)
     set vref $env(SIGNOFF_VREF)
 
-    # Take the parameters from block runs at this corner
+    # Take the parameters from block runs at this corner, while the model builds
+    set build [model::build_start $folder]
     lassign [model::parameters $folder] parameters checks
     model::write_parameters [file join $folder model.params] $parameters
-    set program [model::build $folder]
+    set program [model::build_finish $build]
 
-    # Convert a sine 0.45 dB below full scale, noise on
+    # Convert a sine 0.45 dB below full scale, noise on, beside a slow ramp with the noise off
     set amplitude [expr {0.95 * $vref}]
-    set codes [measure::read_codes [model::convert $program $folder sine $parameters $seed \
-        [list +signal=sine +count=$sine_count +cycles=$sine_cycles +amplitude=$amplitude]]]
+    set quiet [dict replace $parameters noise_reset 0.0 noise_cycle 0.0]
+    set sine [model::convert_start $program $folder sine $parameters $seed \
+        [list +signal=sine +count=$sine_count +cycles=$sine_cycles +amplitude=$amplitude]]
+
+    # Write the ramp's inputs in two halves and convert them side by side
+    # Every conversion starts from reset and the ramp has no noise, so the halves give the codes of one ramp.
+    set lsb [expr {2.0 * $vref / 2048}]
+    set points [expr {2048 * $ramp_steps}]
+    set halves {}
+    foreach {half first last} [list low 0 [expr {$points / 2}] high [expr {$points / 2}] $points] {
+        set path [file join $folder ramp_$half.txt]
+        set channel [open $path w]
+        for {set index $first} {$index < $last} {incr index} {
+            puts $channel [format %.12f [expr {-$vref + ($index + 0.5) * $lsb / $ramp_steps}]]
+        }
+        close $channel
+        lappend halves [model::convert_start $program $folder ramp_$half $quiet $seed \
+            [list +signal=list +inputs=$path]]
+    }
+    set codes [measure::read_codes [model::convert_finish $sine]]
     set dynamic [model::sine_enob $codes $sine_cycles]
     set channel [open [file join $folder spectrum.txt] w]
     set bin 0
@@ -58,10 +104,11 @@ if {[catch {
     }
     close $channel
 
-    # Ramp slowly through every code with the noise off, for INL, DNL and the code centres
-    set quiet [dict replace $parameters noise_reset 0.0 noise_cycle 0.0]
-    set codes [measure::read_codes [model::convert $program $folder ramp $quiet $seed \
-        [list +signal=ramp +steps=$ramp_steps]]]
+    # Take INL, DNL and the code centres from the ramp
+    set codes {}
+    foreach half $halves {
+        lappend codes {*}[measure::read_codes [model::convert_finish $half]]
+    }
     set low [expr {0.5 / $ramp_steps}]
     set static [measure::inl_dnl $codes $low [expr {2048 - $low}]]
     set channel [open [file join $folder inl.txt] w]

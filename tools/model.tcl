@@ -43,15 +43,30 @@ proc model::write_deck {folder name bench} {
     return $path
 }
 
-# Run one deck and return its log, failing on any simulator error
-# A failed measure of a name in MAY_FAIL is no error, as in the bench's own may_fail list.
-proc model::simulate {folder name {may_fail {}}} {
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    puts "simulating $name"
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $name ($message); see $log"
+# Start a command in the background with its output in a log, and return its channel
+# The channel is its standard input, since its output goes to the log, and closing it waits for the exit.
+proc model::start {command log} {
+    open [list | {*}$command >& $log] w
+}
+
+# Wait for a command started by model::start, failing on a non-zero exit
+proc model::finish {channel what log} {
+    if {[catch {close $channel} message]} {
+        error "$what failed ($message); see $log"
     }
+}
+
+# Start one deck in the background
+proc model::simulate_start {folder name} {
+    puts "simulating $name"
+    start [list ngspice -b [file join $folder $name.sp]] [file join $folder $name.log]
+}
+
+# Wait for one deck and return its log, failing on any simulator error
+# A failed measure of a name in MAY_FAIL is no error, as in the bench's own may_fail list.
+proc model::simulate_finish {folder name channel {may_fail {}}} {
+    set log [file join $folder $name.log]
+    finish $channel "ngspice on $name" $log
     set text [slurp $log]
     foreach line [split $text \n] {
         if {[regexp {^\s*Error: measure\s+(\S+)} $line -> measure] && $measure in $may_fail} {
@@ -62,6 +77,11 @@ proc model::simulate {folder name {may_fail {}}} {
         }
     }
     return $text
+}
+
+# Run one deck and return its log
+proc model::simulate {folder name {may_fail {}}} {
+    simulate_finish $folder $name [simulate_start $folder $name] $may_fail
 }
 
 # Collect the capacitors of the integrator's summing nodes from the netlist
@@ -370,20 +390,15 @@ proc model::parameters {folder} {
     set vref $env(SIGNOFF_VREF)
     set parameters [capacitors $folder $env(SIGNOFF_NETLIST)]
 
+    # Start the transfers, the longest run, beside the others
+    write_deck $folder transfer ".include \"$root/benches/model_transfer.sp\""
+    set transfers [simulate_start $folder transfer]
+
     # Gain over the output swing
     write_deck $folder gain ".include \"$root/benches/model_gain.sp\""
     set text [simulate $folder gain]
     set table [gain_table $text]
     set parameters [dict merge $parameters $table [swing_limits $text $table]]
-
-    # DAC levels, offset and the gain of each transfer
-    # The gains are read at the converter's own phase timing, so they hold the settling error too.
-    write_deck $folder transfer ".include \"$root/benches/model_transfer.sp\""
-    set text [simulate $folder transfer]
-    set levels [transfer_levels [transfer_outputs $text] $vref]
-    foreach name {dac_pos dac_neg offset lambda cyclic_gain} {
-        dict set parameters $name [dict get $levels $name]
-    }
 
     # Comparator trip points
     write_deck $folder comparator ".include \"$root/benches/comparator.sp\""
@@ -399,6 +414,14 @@ proc model::parameters {folder} {
     set transfer [hosic::log_value [file join $folder noise.log] transfer_v]
     dict set parameters noise_reset [expr {sqrt(2.0) * $reset}]
     dict set parameters noise_cycle [expr {sqrt(2.0 * ($sample ** 2 + $transfer ** 2))}]
+
+    # DAC levels, offset and the gain of each transfer
+    # The gains are read at the converter's own phase timing, so they hold the settling error too.
+    set text [simulate_finish $folder transfer $transfers]
+    set levels [transfer_levels [transfer_outputs $text] $vref]
+    foreach name {dac_pos dac_neg offset lambda cyclic_gain} {
+        dict set parameters $name [dict get $levels $name]
+    }
 
     return [list $parameters [dac_errors $levels]]
 }
@@ -434,8 +457,13 @@ proc model::write_parameters {path parameters} {
     return $path
 }
 
-# Build the model's testbench, with Verilator for long records or Icarus for a few conversions
+# Build the model's testbench and return the command that runs it
 proc model::build {folder {simulator verilator}} {
+    build_finish [build_start $folder $simulator]
+}
+
+# Start building the model's testbench, with Verilator for long records or Icarus for a few conversions
+proc model::build_start {folder {simulator verilator}} {
     variable root
     variable sources
     set files [lmap source $sources {file join $root $source}]
@@ -452,20 +480,34 @@ proc model::build {folder {simulator verilator}} {
         set command [list iverilog -g2012 -o $compiled {*}$files]
         set program [list vvp -n $compiled]
     }
-    if {[catch {exec {*}$command > $log 2>@1} message]} {
-        error "$simulator failed ($message); see $log"
-    }
+    list [start $command $log] $simulator $log $program
+}
+
+# Wait for a build started by model::build_start and return the command that runs the model
+proc model::build_finish {build} {
+    lassign $build channel simulator log program
+    finish $channel $simulator $log
     return $program
 }
 
 # Convert a signal with the model and return the path of its codes
 proc model::convert {program folder name parameters seed arguments} {
+    convert_finish [convert_start $program $folder $name $parameters $seed $arguments]
+}
+
+# Start converting a signal with the model in the background
+proc model::convert_start {program folder name parameters seed arguments} {
     set parameter_file [write_parameters [file join $folder $name.params] $parameters]
     set codes [file join $folder $name.codes]
+    set out [file join $folder $name.out]
     puts "converting $name"
-    if {[catch {exec {*}$program +hosic_params=$parameter_file +hosic_seed=$seed +out=$codes {*}$arguments \
-            > [file join $folder $name.out] 2>@1} message]} {
-        error "the model failed on $name ($message); see [file join $folder $name.out]"
-    }
+    list [start [list {*}$program +hosic_params=$parameter_file +hosic_seed=$seed +out=$codes {*}$arguments] $out] \
+        $name $out $codes
+}
+
+# Wait for a conversion started by model::convert_start and return the path of its codes
+proc model::convert_finish {conversion} {
+    lassign $conversion channel name out codes
+    finish $channel "the model on $name" $out
     return $codes
 }
