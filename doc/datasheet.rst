@@ -142,7 +142,7 @@ Performance
 -----------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit 8a2faaa on 2026-12-20 (``signoff run signoff/hosic.toml`` and
+commit 08578d0 on 2026-12-21 (``signoff run signoff/hosic.toml`` and
 ``signoff run signoff/hosic_integrator.toml``). Source says where a figure
 was measured: on the transistor converter with the integrator core
 extracted from its layout (capacitance only) and the other blocks from
@@ -174,17 +174,17 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - 
    * - ENOB, sine 0.45 dB below full scale
      - 10.2 bit min
-     - 10.48, 10.60, 10.47, 10.40 bit
+     - 10.49, 10.62, 10.47, 10.40 bit
      - model
      - model
    * - INL, noise off
      - 1 LSB (goal)
-     - 0.22, 0.14, 0.19, 0.15 LSB
+     - 0.13, 0.16, 0.15, 0.18 LSB
      - model
      - model
    * - DNL, noise off
      - 
-     - 0.13 LSB at every corner, the ramp's resolution
+     - 0.25, 0.13, 0.13, 0.25 LSB, one or two steps of the ramp's 1/8 LSB
      - model
      - model
    * - Codes that move with either comparator 100 mV off
@@ -194,22 +194,22 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - model
    * - +0.7 V code against the ideal 1920
      - ±4 LSB
-     - -4, -3, -2, -4 LSB
+     - -1 LSB at every corner (1919)
      - convert
      - extracted core
    * - Code at 0 V against the line through -0.7 V and +0.7 V, tt
      - ±2 LSB
-     - 0 LSB (codes 132, 1024, 1916)
+     - 0 LSB (codes 129, 1024, 1919)
      - linearity
      - extracted core
    * - Model codes against transistor codes, tt
      - 1.5 LSB
-     - 1 LSB (131, 1024, 1917)
+     - 1 LSB (128, 1024, 1920)
      - linearity
      - model
    * - -0.7 V code right after a +0.8 V conversion
      - ±4 LSB
-     - +4, +3, +2, +4 LSB
+     - +1 LSB at every corner (129)
      - cm_drift
      - extracted core
    * - Input noise (estimate)
@@ -234,32 +234,52 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - extracted core
    * - Integrator offset after storage, tt, 30 samples
      - ±1.5 mV 3σ
-     - 0.67 mV 3σ about -0.14 mV
+     - 0.53 mV 3σ about -0.13 mV
      - offset
      - extracted core
    * - Output common-mode error after a full-scale conversion
      - ±60 mV
-     - +0.6, +10.0, +9.8, -2.9 mV
+     - +2.4, +12.0, +10.0, -6.6 mV
      - cm_drift
      - extracted core
    * - Settling error at the end of phase 2
      - 0.195 mV
-     - 0.039, 0.040, 0.136, 0.036 mV
+     - 0.034, 0.037, 0.128, 0.029 mV
      - settling
+     - extracted core
+   * - DAC level error of digits +1 and -1
+     - ±0.2 % of Vref
+     - -0.030, -0.040, -0.042, -0.040 %
+     - transfer
+     - extracted core
+   * - Incremental gain λ, within 0.5 % of the schematic's 0.5000
+     - 0.4975 to 0.5025
+     - 0.4884, 0.4897, 0.4897, 0.4867 (not met)
+     - transfer
+     - extracted core
+   * - Cyclic gain, within 0.5 % of the schematic's 1.9996
+     - 1.9896 to 2.0096
+     - 1.9647, 1.9638, 1.9638, 1.9591 (not met)
+     - transfer
+     - extracted core
+   * - Summing node open before any DAC enable moves, phase inputs ±1 ns, ss_cold, ss_hot, ff_hot
+     - 10 ns min
+     - 23.34, 23.28, 23.53 ns
+     - race
      - extracted core
    * - Comparator trip points
      - ±100 to ±300 mV
-     - ±190.8 to ±191.7 mV; 171.0 to 205.9 mV over 30 samples at tt
+     - ±191.3 to ±192.2 mV; 171.4 to 206.2 mV over 30 samples at tt
      - comparator
      - schematic
    * - Comparator decision at 1 mV overdrive, ss_cold
      - 25 ns
-     - 1.83 ns
+     - 1.81 ns
      - comparator
      - schematic
    * - +0.35 V code of hosic_seq driving the transistor converter, tt
      - equal to the strobe record, ±4 LSB
-     - 1470 from both (-2 LSB)
+     - 1472 from both (0 LSB)
      - cosim
      - RTL and extracted core
    * - Sequencer bench failures, unknown outputs after reset
@@ -269,7 +289,7 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - RTL
    * - hosic_seq in the stock flow: routing violations, setup and hold slack
      - 0, 0 ns, 0 ns
-     - 0, 14.703 ns, 0.096 ns (slow and fast corners, 5 % derate)
+     - 0, 13.957 ns, 0.128 ns (slow and fast corners, 5 % derate)
      - flow
      - sky130hd
 
@@ -287,16 +307,16 @@ Plots
 
    Integrator outputs over one +0.7 V conversion at tt, from the transistor
    converter with the extracted core (``make plots``, the trace bench of
-   ``runs/hosic_design.toml``, run on 2026-12-20 on the circuit of commit
-   2c4c747, which the later commits did not change). Two reset cycles after
-   the supply ramp, 128 incremental cycles and five cyclic ones.
+   ``runs/hosic_design.toml``, run on 2026-12-21 on the circuit of commit
+   08578d0). Two reset cycles after the supply ramp, 128 incremental
+   cycles and five cyclic ones.
 
 .. figure:: plots/model_linearity.png
 
    INL and DNL of the model at tt and at ff_hot, the corner of the lowest
    ENOB, from a slow ramp of eight conversions a code with the noise off
-   (``make model-plots`` on 2026-12-20, commit 8c485ce, parameters from
-   the block runs of the extracted core). The steps of 1/8 LSB are the
+   (``make model-plots`` on 2026-12-21, commit 08578d0, parameters
+   from the block runs of the extracted core). The steps of 1/8 LSB are the
    ramp's resolution.
 
 .. figure:: plots/model_spectrum.png
@@ -311,14 +331,14 @@ Plots
 Known limits
 ------------
 
-* The +0.7 V code at typical transistors with low resistors and capacitors,
-  a corner outside the four of the table, reads 1915 (-5 LSB). The extracted
-  core's couplings raise the DAC levels 0.08 to 0.32 % above Vref, which
-  accounts for most of the code error.
+* The drawn core's routing bends its capacitor ratios, so λ and the cyclic
+  gain read 2.3 % and 1.8 % below the schematic's, against the 0.5 % of
+  their rows. The model converts with the measured gains, and the ENOB and
+  INL in the table carry them. A redrawn core must meet both rows.
 * With the model's noise on, a 100 mV comparator offset moves a few hundred
-  of the 2040 code centres (420, 253, 407 and 554), because a noise draw moves
+  of the 2040 code centres (408, 276, 433 and 552), because a noise draw moves
   a conversion off its centre. With the noise off it moves none.
 * The model carries no common-mode state; the output common mode is judged
   on transistors.
-* Hold slack of ``hosic_seq`` is 0.096 ns at the fast corner, on a reset
-  removal path, against the flow's hold margin of 0.1 ns.
+* The least hold slack of ``hosic_seq`` over the slow and fast corners is
+  0.128 ns, close to the flow's hold margin of 0.1 ns.

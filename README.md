@@ -12,7 +12,10 @@ Each integrator half is an inverting two-stage pseudo-differential amplifier
 with no tail source. Its offset is stored on C_H in reset, a capacitive
 common-mode feedback (C_M = C2/6) senses the output common mode every cycle,
 and the top plates of the two C1 capacitors are tied while they sample, so
-the input common mode is rejected.
+the input common mode is rejected. At the end of each transfer the
+summing-node switches open one slot before the DAC switches, so the charge
+of the DAC switches, which depends on the level they pass, never reaches
+the summing node.
 
 The amplifier is built for low noise, because the noise that C_H freezes
 when the gate short opens enters every code of a conversion undivided. A
@@ -26,7 +29,7 @@ transfer settles inside phase 2.
                   φ1: VIN or own output          tie on φ1e
  VINP ─┐                                 ┌──────── to the N half's C1 top plate
        ├─[TG]─ C1 ─┬─────────[N]─────────┘
- Vdac ─┘  φ2       └─[N]φ2── sum ── C_H ── gate ─[hosic_amp, inverting]─┬─ VOUTP ─┬─> comparator HI
+ Vdac ─┘  φ2       └─[N]φ2e─ sum ── C_H ── gate ─[hosic_amp, inverting]─┬─ VOUTP ─┬─> comparator HI
                              ├──── C2 ───────────────────────────────────┤         └─> comparator LO
                              ├──── C3, incremental mode only ────────────┤    THP, THN from the
                              └──── C_M/2 from VOUTP, C_M/2 from VOUTN        res_high_po ladder
@@ -37,43 +40,49 @@ transfer settles inside phase 2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-8a2faaa, on 2026-12-20 (`signoff run signoff/hosic.toml`, then
-`signoff run signoff/hosic_integrator.toml` in the same run). The integrator
-core is simulated from its extracted layout (capacitance only), and the
-bias, ladder, comparators and logic from their schematics; the model's
-parameters come from block runs of those same netlists at each corner.
+08578d0, on 2026-12-21 (`signoff run signoff/hosic.toml`, then
+`signoff run signoff/hosic_integrator.toml` in the same run). Source says
+where a figure was measured: the extracted core is the integrator drawn by
+`layout/hosic_integrator.tcl`, extracted with capacitance only and its
+fingers merged, simulated with the bias, ladder, comparators and logic from
+their schematics; schematic is a block's schematic alone; the model runs
+with parameters from block runs of those same netlists at each corner.
 Corners are listed as tt, ss_cold, ss_hot, ff_hot. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the same table with the
 converter's ports, timing and plots.
 
 | Row of the specification | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| Midscale fit: code at 0 V against the line through -0.7 and +0.7 V, tt | ±2 LSB | 0 LSB (codes 132, 1024, 1916) | linearity | extracted core |
-| +0.7 V conversion against its ideal code 1920 | ±4 LSB | -4, -3, -2, -4 LSB (codes 1916, 1917, 1918, 1916) | convert | extracted core |
+| Midscale fit: code at 0 V against the line through -0.7 and +0.7 V, tt | ±2 LSB | 0 LSB (codes 129, 1024, 1919) | linearity | extracted core |
+| +0.7 V conversion against its ideal code 1920 | ±4 LSB | -1 LSB at every corner (code 1919) | convert | extracted core |
 | Supply power over a conversion, tt | 0.6 mW | 0.456 mW | linearity | extracted core |
 | Amplifier DC gain over 0.5 to 1.3 V | 72 dB min | 91.4, 94.9, 86.7, 89.4 dB | amp_gain | extracted core |
 | Phase margin, differential loop | 55° min | 86.3, 87.6, 85.7, 83.3° | stability | extracted core |
 | Phase margin, common-mode loop | 55° min | 85.8, 88.6, 85.7, 82.1° | stability | extracted core |
 | Phase margin, reset loop | 55° min | 67.2, 74.0, 66.6, 59.1° | stability | extracted core |
-| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.67 mV about a mean of -0.14 mV | offset | extracted core |
-| Output common-mode error after a full-scale conversion | ±60 mV | +0.6, +10.0, +9.8, -2.9 mV | cm_drift | extracted core |
-| ENOB on a sine 0.45 dB below full scale, noise on | 10.2 bit min | 10.48, 10.60, 10.47, 10.40 bit | model | model |
+| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.53 mV about a mean of -0.13 mV | offset | extracted core |
+| Output common-mode error after a full-scale conversion | ±60 mV | +2.4, +12.0, +10.0, -6.6 mV | cm_drift | extracted core |
+| ENOB on a sine 0.45 dB below full scale, noise on | 10.2 bit min | 10.49, 10.62, 10.47, 10.40 bit | model | model |
 | Codes that move with either comparator 100 mV off, code centres, noise off | 0 | 0, 0, 0, 0 | model | model |
-| Model codes against transistor codes at -0.7, 0, +0.7 V, tt | 1.5 LSB | 1 LSB (model 131, 1024, 1917) | linearity | model and extracted core |
-| INL, stretch | 1 LSB | 0.22, 0.14, 0.19, 0.15 LSB | model | model |
+| Model codes against transistor codes at -0.7, 0, +0.7 V, tt | 1.5 LSB | 1 LSB (model 128, 1024, 1920) | linearity | model and extracted core |
+| INL, stretch | 1 LSB | 0.13, 0.16, 0.15, 0.18 LSB | model | model |
 | Input noise, stretch (.noise estimate) | 0.4 LSB | 0.251, 0.209, 0.262, 0.292 LSB | noise | extracted core |
 | Failed checks of the sequencer bench | 0 | 0 | sequencer | RTL and model |
 | Sequencer outputs unknown after reset, Icarus | 0 | 0 | sequencer | RTL |
 | Routing violations of hosic_seq in the stock flow | 0 | 0 | flow | sky130hd |
-| Setup and hold slack of hosic_seq, slow and fast corners, 5 % derate | 0 ns min | 14.703 ns, 0.096 ns | flow | sky130hd |
-| Settling error at the end of phase 2 (own row) | 0.195 mV | 0.039, 0.040, 0.136, 0.036 mV | settling | extracted core |
-| -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | +4, +3, +2, +4 LSB (codes 132, 131, 130, 132) | cm_drift | extracted core |
-| hosic_seq's code against the strobe record, +0.35 V driven through d_cosim, tt (own row) | 0 LSB | 0 LSB (both 1470) | cosim | RTL and extracted core |
-| That code against its ideal code 1472 (own row) | ±4 LSB | -2 LSB | cosim | RTL and extracted core |
-| HI comparator threshold (own row) | 100 to 300 mV | 190.8, 191.7, 191.3, 191.7 mV | comparator | schematic |
-| LO comparator threshold (own row) | -300 to -100 mV | -190.8, -191.7, -191.3, -191.7 mV | comparator | schematic |
-| Thresholds over 30 mismatch samples, tt (own rows) | as above | HI 178.3 to 205.9 mV, LO -203.1 to -171.0 mV | comparator | schematic |
-| Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 1.83 ns | comparator | schematic |
+| Setup and hold slack of hosic_seq, slow and fast corners, 5 % derate | 0 ns min | 13.957 ns, 0.128 ns | flow | sky130hd |
+| Settling error at the end of phase 2 (own row) | 0.195 mV | 0.034, 0.037, 0.128, 0.029 mV | settling | extracted core |
+| DAC level error of digits +1 and -1, the larger (own row) | ±0.2 % of Vref | -0.030, -0.040, -0.042, -0.040 % | transfer | extracted core |
+| Incremental transfer gain λ, within 0.5 % of 0.5000 (own row, open) | 0.4975 to 0.5025 | 0.4884, 0.4897, 0.4897, 0.4867 | transfer | extracted core |
+| Cyclic transfer gain, within 0.5 % of 1.9996 (own row, open) | 1.9896 to 2.0096 | 1.9647, 1.9638, 1.9638, 1.9591 | transfer | extracted core |
+| Summing node open to the first DAC enable move, each phase input 1 ns early or late, ss_cold, ss_hot, ff_hot (own row) | 10 ns min | 23.34, 23.28, 23.53 ns | race | extracted core |
+| -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | +1 LSB at every corner (code 129) | cm_drift | extracted core |
+| hosic_seq's code against the strobe record, +0.35 V driven through d_cosim, tt (own row) | 0 LSB | 0 LSB (both 1472) | cosim | RTL and extracted core |
+| That code against its ideal code 1472 (own row) | ±4 LSB | 0 LSB | cosim | RTL and extracted core |
+| HI comparator threshold (own row) | 100 to 300 mV | 191.3, 192.2, 191.6, 192.1 mV | comparator | schematic |
+| LO comparator threshold (own row) | -300 to -100 mV | -191.3, -192.2, -191.6, -192.1 mV | comparator | schematic |
+| Thresholds over 30 mismatch samples, tt (own rows) | as above | HI 178.5 to 206.2 mV, LO -203.6 to -171.4 mV | comparator | schematic |
+| Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 1.81 ns | comparator | schematic |
 | Reset-loop margin of the core alone, tt, ss_cold, ff_hot | 55° min | 67.2, 74.0, 59.1° | core_loops (hosic_integrator.toml) | extracted core |
 
 The noise figure is an estimate from .noise of three static phases, since
@@ -83,46 +92,74 @@ crossed corner of `make crossed` (0.216 to 0.290 LSB,
 `doc/runs/crossed_corners.txt`). The model draws the same noise in the
 time domain, so its ENOB carries the estimate.
 
+The λ and cyclic-gain rows are not met. The drawn core's routing channel
+gives a net and its twin different neighbours, so its couplings do not
+follow the capacitor ratios, and λ reads 2.3 % and the cyclic gain 1.8 %
+below the schematic's. The model converts with the gains that the core
+reads, so the ENOB and INL rows carry the error. Both rows stand on
+`signoff/pending` until the core is redrawn with each net and its twin at
+mirror places.
+
 The offset-tolerance row is judged with the model's noise off. With the
 noise on and the same draws in every run, a 100 mV comparator offset moves
-420, 253, 407 and 554 of about 2040 code centres, because a draw moves a
+408, 276, 433 and 552 of about 2040 code centres, because a draw moves a
 conversion off its centre and the offset then moves a transition across
-it; `signoff/pending` lists that case.
+it. `signoff/pending` lists that case.
 
-On the extracted core every +0.7 V code lies 1 to 5 LSB below the
-schematic one, which still meets the row at the locked corners. At the
-crossed corner of typical transistors with low res and cap it reads 1915
-(-5 LSB), which `signoff/pending` lists. Runs with classes of extracted
-capacitors deleted show that the error comes from many couplings between
-signal nets together, most of it from the phase and enable lines
-(doc/design_notes.rst, Layout). The model's block runs put the DAC levels
-0.08 to 0.32 % above Vref on the extracted core, which accounts for most
-of it. Everything not met is listed in `signoff/pending`, which CI prints
-at the end of every run.
+The summing-node and C_M switches open one slot before the DAC switches
+(PHI2E), so the DAC levels read within 0.05 % of Vref on the extracted core.
+While one phase released both, the DAC switches opened first and their
+level-dependent charge was integrated, which put the +0.7 V code 4 LSB
+low. The code now reads 1919 at the four locked corners and at all seven
+crossed corners of `make crossed`. Everything not met is listed in
+`signoff/pending`, which CI prints at the end of every run.
 
-The full-scale conversion in `cm_drift` reads 2044, 2045, 2046 and 2045.
+The full-scale conversion in `cm_drift` reads 2047 at every corner.
 
 ![Integrator outputs over one +0.7 V conversion](doc/plots/conversion.png)
 
 The integrator outputs of one +0.7 V conversion at tt on the extracted
 core, from `make plots` (the trace bench of `runs/hosic_design.toml`, run
-on 2026-12-20 on the circuit of commit 2c4c747, which later commits did not
-change). The first two cycles are reset after the supply ramp, the 128
-incremental cycles follow, and the last five are cyclic.
+on 2026-12-21 on the circuit of commit 08578d0). The first two cycles
+are reset after the supply ramp, the 128 incremental cycles follow, and the
+last five are cyclic.
 
-That CI run took 62.3 minutes of wall time and 373 minutes of user CPU time
-(22,391 s) on 8 cores, with no other simulation beside it. Both
+That CI run took 36.6 minutes of wall time and 247 minutes (14,825 s) of
+user CPU time on 8 cores, with no other simulation beside it. Both
 configurations gave their verdicts: SIGNOFF OPEN for `signoff/hosic.toml`,
-whose one failed item, the planted latch fault that stops the model bench,
-is on the pending list, and SIGNOFF PASS for
-`signoff/hosic_integrator.toml`. The rows took 45 minutes (2,686 s) and the
-four planted faults 16 minutes (975 s), two of which rerun the model bench
-at every corner. The 16 whole conversions on the extracted core (convert,
-linearity, the two-conversion decks of `cm_drift` and cosim) take most of
-the CPU time. The run is twice the 30 minutes that CI aims at, and on a
-2-core machine the CPU time alone would need about 187 minutes, past the
-120 minutes that CI has there. The design-time runs of
-`runs/hosic_design.toml` stay out of CI.
+whose only failed items, the λ and cyclic-gain rows, are on the pending
+list, and SIGNOFF PASS for `signoff/hosic_integrator.toml`. The rows took
+29.4 minutes (1,764 s) and the five planted faults 5.7 minutes (341 s).
+Every testbench ran about 40 % slower in that run than in the first
+clean-clone run of this design (commit 0794cce), whose amp_gain at tt took
+129 s against 185 s from the first second, before any change between the
+two commits could act, so the machine ran slower and the CPU time rose
+with it. That first run took 37.6 minutes and 192.6 CPU-minutes (11,559 s),
+with 22.2 minutes of rows and 14.0 minutes of faults, because the model
+bench then ran its block runs and conversions one after another. Neither
+run meets the 30 minutes that CI aims at, and on a 2-core machine the CPU
+time alone needs 97 to 124 minutes against the 120 minutes that CI has.
+`doc/runs/ci_time.txt` records the saving of each change and what sets
+the wall time. The design-time runs of `runs/hosic_design.toml` stay out
+of CI.
+
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a
+copy of the project, and each must turn a passing row into a failing one.
+
+| Patch | Slip | Caught by | Bench |
+|---|---|---|---|
+| `ladder_taps_exchanged.patch` | the ladder's tap labels exchanged | threshold_hi | comparator |
+| `lo_taps_swapped.patch` | the LO comparator takes the ladder taps the other way round | threshold_lo | comparator |
+| `lo_latch_swapped.patch` | the LO latch takes its comparator outputs the other way round | dac_level | transfer |
+| `c3_in_cyclic.patch` | C3 stays in the feedback path in cyclic mode | enob | model |
+| `sequencer_phire_late.patch` | PHIRE falls one slot after PHIR | sequencer_bench | sequencer |
+| `swapped_gate_enable.patch` (hosic_integrator.toml) | one gate's enables drawn swapped | lvs | layout |
+
+In the clean-clone run above, C3 left in during cyclic mode gave an ENOB of
+8.88 to 8.92 bits at the four corners, and the swapped LO latch read a DAC
+level 199 % of Vref off.
 
 ## Integrator layout
 
@@ -267,7 +304,7 @@ cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
 | `rtl/` | the sequencer hosic_seq |
 | `flow/` | the OpenROAD flow script of hosic_seq, with its configuration and constraints |
 | `benches/` | ngspice testbenches, the command benches (linearity, model, sequencer) and the sequencer's testbenches |
-| `tools/` | code reconstruction, loop-gain, model-parameter and ENOB/INL scripts (Tcl), and the gnuplot scripts |
+| `tools/` | code reconstruction, loop-gain, model-parameter, transfer-figure, ENOB/INL and finger-merge scripts (Tcl), and the gnuplot scripts |
 | `layout/` | the Magic script that draws hosic_integrator, and the KLayout script of its picture |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `runs/` | the configuration of the design-time runs, with the crossed corners |
