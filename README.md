@@ -128,20 +128,22 @@ That CI run took 36.6 minutes of wall time and 247 minutes (14,825 s) of
 user CPU time on 8 cores, with no other simulation beside it. Both
 configurations gave their verdicts: SIGNOFF OPEN for `signoff/hosic.toml`,
 whose only failed items, the λ and cyclic-gain rows, are on the pending
-list, and SIGNOFF PASS for `signoff/hosic_integrator.toml`. The rows took
-29.4 minutes (1,764 s) and the five planted faults 5.7 minutes (341 s).
-Every testbench ran about 40 % slower in that run than in the first
-clean-clone run of this design (commit 0794cce), whose amp_gain at tt took
-129 s against 185 s from the first second, before any change between the
-two commits could act, so the machine ran slower and the CPU time rose
-with it. That first run took 37.6 minutes and 192.6 CPU-minutes (11,559 s),
-with 22.2 minutes of rows and 14.0 minutes of faults, because the model
-bench then ran its block runs and conversions one after another. Neither
-run meets the 30 minutes that CI aims at, and on a 2-core machine the CPU
-time alone needs 97 to 124 minutes against the 120 minutes that CI has.
-`doc/runs/ci_time.txt` records the saving of each change and what sets
-the wall time. The design-time runs of `runs/hosic_design.toml` stay out
-of CI.
+list, and SIGNOFF PASS for `signoff/hosic_integrator.toml`. The last
+clean-clone run, of commit 497adce, which changes only the README, the
+datasheet, a run record and the plots, gave the same figures for every row
+and took 34.5 minutes of wall time and 224 minutes (13,426 s) of user CPU
+time, with 26.1 minutes (1,566 s) of rows and 7.2 minutes (432 s) of
+planted faults. The same testbenches ran at different speeds in the
+runs: amp_gain at tt took 129 s in the first clean-clone run of this
+design (commit 0794cce), 185 s in the run of 08578d0 and 150 s in the run
+of 497adce, from the first second of each run. That first run took 37.6
+minutes and 192.6 CPU-minutes (11,559 s), with 22.2 minutes of rows and
+14.0 minutes of faults, because the model bench then ran its block runs
+and conversions one after another. No run meets the 30 minutes that CI
+aims at, and on a 2-core machine the CPU time alone needs 97 to 124
+minutes against the 120 minutes that CI has. `doc/runs/ci_time.txt`
+records the saving of each change and what sets the wall time. The
+design-time runs of `runs/hosic_design.toml` stay out of CI.
 
 ### Planted faults
 
