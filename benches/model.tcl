@@ -166,7 +166,6 @@ if {[catch {
 }
 
 # Print the parameters and the figures
-set lsb [expr {2.0 * $vref / 2048}]
 puts [format "lambda = %.5f" [dict get $parameters lambda]]
 puts [format "cyclic_gain = %.5f" [dict get $parameters cyclic_gain]]
 puts [format "out_min = %.3f" [dict get $parameters out_min]]
