@@ -12,6 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT := build/gds/hosic_integrator.gds
 EXTRACTED := build/extracted/hosic_integrator.spice
 MERGED := build/extracted/hosic_integrator_merged.spice
+DECISION := build/gds/hosic_decision.gds
 COSIM := build/cosim/hosic_seq.vvp
 HOME ?= /tmp
 
@@ -21,7 +22,7 @@ all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(DECISION)
 
 extracted: $(MERGED)
 
@@ -39,6 +40,14 @@ $(LAYOUT): layout/hosic_integrator.tcl
 	@grep '^layout:' build/gds/hosic_integrator.log || true
 	@test -f $@ || (tail -20 build/gds/hosic_integrator.log; exit 1)
 
+# Draw the decision block
+$(DECISION): layout/hosic_decision.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) layout/hosic_decision.tcl < /dev/null > build/gds/hosic_decision.log 2>&1 || true
+	@grep '^layout:' build/gds/hosic_decision.log || true
+	@test -f $@ || (tail -20 build/gds/hosic_decision.log; exit 1)
+
 # Extract the drawn core, then merge its parallel fingers into the netlist that every configuration simulates
 # Extract with a copy of the core's configuration that lacks its extracted key, because signoff refuses a
 # configuration whose extracted netlist is not there yet. `make layout` leaves the merged netlist as it was,
@@ -51,11 +60,14 @@ $(EXTRACTED): $(LAYOUT) $(NETLISTS) spice/hosic_integrator.spice signoff/hosic_i
 $(MERGED): $(EXTRACTED) tools/merge_fingers.tcl
 	tclsh tools/merge_fingers.tcl $< $@
 
-# Redraw the picture of the drawn core
-layout-plot: doc/plots/hosic_integrator_layout.png
+# Redraw the pictures of the drawn blocks
+layout-plot: doc/plots/hosic_integrator_layout.png doc/plots/hosic_decision_layout.png
 
 doc/plots/hosic_integrator_layout.png: $(LAYOUT) layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) -rd png=$@
+
+doc/plots/hosic_decision_layout.png: $(DECISION) layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$(DECISION) -rd png=$@
 
 # Compile the sequencer for the transistor run under d_cosim
 $(COSIM): rtl/hosic_seq.sv

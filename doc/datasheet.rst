@@ -326,15 +326,22 @@ Plots
 
 .. figure:: plots/hosic_integrator_layout.png
 
-   The drawn integrator core, 183 by 187 µm (``make layout-plot``).
+   The drawn integrator core, 183.1 by 185.6 µm, one half drawn and
+   mirrored about the centre line (``make layout-plot``).
+
+.. figure:: plots/hosic_decision_layout.png
+
+   The drawn decision block, 135.7 by 78.9 µm: the ladder on the centre
+   line, the HI and LO comparators mirrored beside it (``make layout-plot``).
 
 Known limits
 ------------
 
-* The drawn core's routing bends its capacitor ratios, so λ and the cyclic
-  gain read 2.3 % and 1.8 % below the schematic's, against the 0.5 % of
-  their rows. The model converts with the measured gains, and the ENOB and
-  INL in the table carry them. A redrawn core must meet both rows.
+* The cyclic gain of the drawn core at ss_cold and ss_hot lies within
+  0.0023 of the lower end of its row (1.9896), and the schematic alone
+  would miss the row there.
+* The decision block is extracted as Magic writes it, one device a finger,
+  and the bias block and the logic are simulated from their schematics.
 * With the model's noise on, a 100 mV comparator offset moves a few hundred
   of the 2040 code centres (408, 276, 433 and 552), because a noise draw moves
   a conversion off its centre. With the noise off it moves none.

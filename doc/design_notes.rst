@@ -413,6 +413,47 @@ Code error of the extracted core
    couplings pull the other way by about one. Which lines and which
    nodes carry it was not traced further.
 
+Channel order bent the transfer gains
+   The first drawn core read λ = 0.4884 and a cyclic gain of 1.9647 at tt
+   against 0.5000 and 1.9996 on the schematic, and its halves differed by
+   0.3 % in gain. Its channel router stacked every N-half track below VSS
+   and every P-half track above it, so a net and its twin had other
+   neighbours (sp to bp 3.51 fF against sn to bn 4.18 fF), and the outer
+   plates of C2 and C3 coupled onto the summing nodes, which adds to those
+   capacitors and not to C1. A second cause was the offset switch: its
+   1.13 fF from VOUTP onto gp acts as feedback capacitance, and moving only
+   that coupling to VSS in the old netlist raised λ from 0.4884 to 0.4912.
+   The core is now drawn as one half mirrored, each unit sends its
+   summing-side and driven plates to different gaps, and a 3.5 by 3.55 um
+   plate from the other output over each gate gives the same 1.12 fF of
+   the opposite sign, so the differential feedback through the gate
+   cancels. λ reads 0.4992 to 0.4996 and the cyclic gain 1.9912 to 1.9972
+   at the four corners.
+
+Settling margin of the redrawn core
+   The old channel coupled about 12 fF a side from the outer plates of C2
+   and C3 onto the summing nodes, which sped the loop while it bent λ.
+   Without it the differential crossover at tt fell from 8.99 to 8.44 MHz,
+   and settling at ss_hot reads 0.167 mV against 0.125 mV on the old core
+   (row 0.195 mV). With those couplings moved to VSS in both netlists the
+   redrawn core crosses over at 7.67 MHz and the old one at 7.27 MHz, so
+   neither the gate plates nor the new switch straps cause the drop.
+
+Cyclic gain at the slow corners
+   The schematic core reads a cyclic gain of 1.9781 at ss_cold and 1.9814
+   at ss_hot, below the 1.9896 that the cyclic_gain row allows, and the
+   drawn core reads 1.9919 and 1.9912 there, so the layout meets the row
+   with 0.0016 to 0.0023 to spare where the schematic would miss it. Why
+   the schematic loses that much gain at the slow corners was not traced.
+
+Decision block drawn in table order
+   The first drawing of hosic_decision placed each comparator's devices in
+   one row from the block's axis outwards, every net on a track of its own.
+   It passed DRC and LVS, but STROBE coupled 2.15 fF onto one latch node and
+   1.09 fF onto the other, and the HI trip point read 101 to 121 mV, at the
+   edge of its row. Each comparator is now drawn as two mirror halves about
+   its degeneration resistors, and the HI trip point reads 187.6 to 190.1 mV.
+
 Model
 -----
 

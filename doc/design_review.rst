@@ -205,9 +205,8 @@ Cases of the review of the complete converter
 ---------------------------------------------
 
 The converter with its drawn core was read as netlists, layout and model,
-and short block runs were made on the extracted core. Three cases need the
-core redrawn, which is the next step of the layout, and stay open until
-then.
+and short block runs were made on the extracted core. Cases 3, 4 and 6
+were closed by redrawing the core.
 
 .. list-table::
    :header-rows: 1
@@ -248,18 +247,25 @@ then.
        schematic, because the routing channel gives a net and its twin
        different neighbours.
      - high
-     - Open: the core is redrawn with each net and its twin at mirror
-       places.
+     - The core is redrawn as one half mirrored, so each net and its twin
+       sit at mirror places with the same neighbours, and each capacitor
+       unit sends its two plates to different gaps. A plate from the other
+       output over each amplifier gate cancels the offset switch's own
+       coupling from the gate's output. λ reads 0.4992 to 0.4996 and the
+       cyclic gain 1.9912 to 1.9972 over the four corners.
      - Rows ``lambda`` and ``cyclic_gain`` (within 0.5 % of the schematic)
-       at every corner, listed on ``signoff/pending`` with their figures
-       until the core is redrawn.
+       at every corner, and ``doc/runs/coupling.txt``, where every P/N pair
+       of couplings onto sp, sn, tp, tn, gp and gn agrees within 0.05 fF.
    * - 4
      - The summing nodes and C1 top plates cross every enable track
        unshielded, 0.425 fF from each DAC enable onto a summing node.
      - medium
-     - Open: the redrawn core keeps the enable tracks clear of the
-       summing-node switches, with a VSS shield where a crossing remains.
-     - The coupling table of the redrawn core.
+     - The DAC and input enables run at the bottom of the channel, below a
+       VSS track, and never pass a summing-node switch or a summing-side
+       track.
+     - ``doc/runs/coupling.txt``: no DAC enable couples onto sp, sn, tp or
+       tn, and the largest DAC-enable coupling onto any of the six nets is
+       0.045 fF (DZ_EN onto gp, under its VSS cover).
    * - 5
      - The model computed λ and the cyclic gain from capacitor values, so a
        broken cyclic stage moved no model row. Its output limits were
@@ -271,15 +277,17 @@ then.
        gain has fallen 20 dB. C_M is reset in phase 1, so the model lets it
        load the summing node alone. The noise test holds ±20 %.
      - The planted fault ``tests/faults/c3_in_cyclic.patch``, which keeps C3
-       in cyclic mode and must fail row ``enob``, and ``tests/model.test``.
+       in cyclic mode and must fail row ``cyclic_gain`` (it failed ``enob``
+       until the redrawn core met the gain rows), and ``tests/model.test``.
    * - 6
      - The layout script had grown into a generator with a channel router,
        a row placer and a track-ordering solver, whose list order caused
        case 3.
      - medium
-     - Open: one half drawn with explicit coordinates and a listed track
-       table, mirrored once.
-     - The length of the redrawn script and its coupling table.
+     - One half is drawn from tables of columns, gap tracks, channel tracks
+       and switches with explicit coordinates, and mirrored once. The
+       script has 741 lines against 1,276 before.
+     - ``layout/hosic_integrator.tcl`` and ``doc/runs/coupling.txt``.
    * - 7
      - A clean-clone CI run took 62.3 minutes and 373 CPU-minutes on 8
        cores, too much for a 2-core machine.

@@ -8,8 +8,4 @@ xladder VREFP VREFN thh thl VSS hosic_ladder
 * Comparators at +Vref/4 and -Vref/4
 xcmphi VDD VSS VOUTP VOUTN thh thl STROBE HIP HIN hosic_comparator
 xcmplo VDD VSS VOUTP VOUTN thl thh STROBE LOP LON hosic_comparator
-
-* Wire load estimates of the tap runs
-cwthh thh VSS 15f
-cwthl thl VSS 15f
 .ends hosic_decision

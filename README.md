@@ -152,51 +152,89 @@ copy of the project, and each must turn a passing row into a failing one.
 
 | Patch | Slip | Caught by | Bench |
 |---|---|---|---|
-| `ladder_taps_exchanged.patch` | the ladder's tap labels exchanged | threshold_hi | comparator |
-| `lo_taps_swapped.patch` | the LO comparator takes the ladder taps the other way round | threshold_lo | comparator |
+| `ladder_taps_exchanged.patch` | the ladder's tap labels exchanged, in schematic and layout | threshold_hi | comparator |
+| `lo_taps_swapped.patch` | the LO comparator takes the ladder taps the other way round, in schematic and layout | threshold_lo | comparator |
 | `lo_latch_swapped.patch` | the LO latch takes its comparator outputs the other way round | dac_level | transfer |
-| `c3_in_cyclic.patch` | C3 stays in the feedback path in cyclic mode | enob | model |
+| `c3_in_cyclic.patch` | C3 stays in the feedback path in cyclic mode | cyclic_gain | transfer |
 | `sequencer_phire_late.patch` | PHIRE falls one slot after PHIR | sequencer_bench | sequencer |
-| `swapped_gate_enable.patch` (hosic_integrator.toml) | one gate's enables drawn swapped | lvs | layout |
+| `swapped_gate_enable.patch` (hosic_integrator.toml) | the enables of the VCM gates on C1 drawn swapped | lvs | layout |
+| `ladder_tap_wrong_unit.patch` (hosic_decision.toml) | a ladder unit drawn to the wrong net, so the HI tap comes from the wrong unit | lvs | layout |
 
-In the clean-clone run above, C3 left in during cyclic mode gave an ENOB of
-8.88 to 8.92 bits at the four corners, and the swapped LO latch read a DAC
-level 199 % of Vref off.
+FAULT_FIGURES
 
-## Integrator layout
+## Layout
 
-`make layout` runs `layout/hosic_integrator.tcl` in Magic, which draws
-hosic_integrator with the kit's device generators and writes
-`build/gds/hosic_integrator.gds`. Nothing drawn is committed. The
-capacitor array is on top: C1, C2 and C3 of 75 fF units, C_H of 100 fF
-units and C_M of 25 fF units, for both halves, in one common-centroid core
-with a ring of dummies, mirrored about the centre line. Each amplifier's
-Miller capacitor and output load stand beside the array as columns of
-12.1 µm units. Below them one channel of m3 tracks joins everything. Under
-the channel are the 28 transmission gates in two banks with the
-summing-node switches between them, and at the bottom the two amplifier
-halves, mirrored. The N half's nets run below a VSS track of the channel and
-the P half's above it, and the phase lines take the bottom of the channel,
-away from the summing nodes. The gate wiring of each half is shielded from
-the plates that follow its output, and C_H has its top plate on the gate.
-The amplifier is drawn from the device table at the top of the script, so
-you change its sizes there.
+`make layout` runs the two layout scripts in Magic, which draw the blocks
+with the kit's device generators and write `build/gds/hosic_integrator.gds`
+and `build/gds/hosic_decision.gds`. Nothing drawn is committed.
+
+### Integrator core
+
+`layout/hosic_integrator.tcl` draws one half of hosic_integrator and then
+draws it again with x negated and every net turned to its twin, so a net
+and its twin always sit at mirror places with the same neighbours. The
+capacitor columns, the tracks of each array gap, the main channel and the
+switch rows are tables at the top of the script, with explicit
+coordinates, and the amplifier half is drawn from its device table, so you
+change its sizes there. The capacitor array is on top: C1, C2 and C3 of
+75 fF units, C_H of 100 fF units and C_M of 25 fF units, for both halves,
+in one common-centroid core with a ring of dummies. Each unit sends its
+summing-side plate and its driven plate to different gaps, so wiring adds
+to a capacitor only through its own unit and the ratios of C1, C2 and C3
+hold. Below the array runs the main channel: the DAC and input enables at
+the bottom, a VSS track, the phase lines and the summing-node switches in
+the middle, then the summing-side tracks, VSS and the driven-plate tracks.
+No DAC or input enable passes a summing-node switch or a summing-side
+track, and twin tracks change places at the centre line. Under the channel
+are the transmission gates and at the bottom the two amplifier halves. A
+small plate from VOUTN over each P-half gate (and from VOUTP over the N-half
+gate) cancels the 1.1 fF that the offset switch couples from the gate's own
+output, which would otherwise act as feedback capacitance.
+
+The core is 183.1 by 185.6 µm (0.034 mm²). The row of 14 transmission
+gates a half sets its width, and the amplifier band, the gate row, the
+channel and the 12 unit rows of the array set its height.
+`doc/runs/coupling.txt` lists every coupling onto the summing nodes, the C1
+top plates and the amplifier gates against its twin's: every pair agrees
+within 0.044 fF, and no DAC enable couples onto a summing node or a top
+plate. `tools/coupling.tcl` makes that table from the extracted netlist.
 
 ![hosic_integrator](doc/plots/hosic_integrator_layout.png)
 
 `signoff run signoff/hosic_integrator.toml` signs off the drawn core alone
 (DRC in KLayout and Magic, LVS, extraction, the reset-loop margin of the
-extracted core, and the planted layout fault). `signoff/hosic.toml` lists
-the core with its layout, so every row of the converter simulates the
-extracted core (capacitance only) together with the schematics of the other
-blocks. `make extracted` takes Magic's flat netlist of the core and merges
-the parallel fingers of each device with `tools/merge_fingers.tcl` (369
-MOSFETs into 191), and every configuration simulates that netlist through
-its `extracted` key. A merged device keeps one finger's width and length,
-because the kit's corner shifts and model bins follow the finger width,
-and takes the finger count as `m` and as `mult`, which the kit's models use
-to scale the mismatch draw to the spread of the fingers' mean. Every
-capacitor is kept. `doc/runs/ci_time.txt` compares the two netlists. The run record is `doc/runs/hosic_integrator_layout.txt`.
+extracted core, and the planted layout fault). `make extracted` takes
+Magic's flat netlist of the core and merges the parallel fingers of each
+device with `tools/merge_fingers.tcl`, and every configuration simulates
+that netlist through its `extracted` key. A merged device keeps one
+finger's width and length, because the kit's corner shifts and model bins
+follow the finger width, and takes the finger count as `m` and as `mult`,
+which the kit's models use to scale the mismatch draw to the spread of the
+fingers' mean. Every capacitor is kept. `doc/runs/ci_time.txt` compares
+the two netlists, and the run record is
+`doc/runs/hosic_integrator_layout.txt`.
+
+### Decision block
+
+`layout/hosic_decision.tcl` draws hosic_decision: the threshold ladder on
+the centre line and the HI and LO comparators beside it, LO the mirror
+image of HI. The ladder is one row of ten 0.35 by 50 µm res_high_po units
+in one guard ring with a dummy at each end, and each unit sits at the
+mirror place of its twin, so a gradient along the row leaves the
+difference of the two taps unchanged. Each comparator is drawn as two
+mirror halves about its degeneration resistors, so both devices of every
+input pair see the same surroundings. One channel of m3 tracks joins
+everything, with VSS tracks between the taps and the integrator outputs.
+The block is 135.7 by 78.9 µm. signoff extracts it from the layout (70
+devices and 690 fF of wiring) in every configuration that lists it, so the
+threshold, mismatch and decision-time rows judge the drawn block, and the
+model takes its thresholds from it. `signoff run
+signoff/hosic_decision.toml` signs off the block alone: DRC, LVS,
+extraction, its HI trip point (`benches/decision_trip.sp`, the
+threshold_hi row's limit) and a planted layout fault. The run record is
+`doc/runs/hosic_decision_layout.txt`.
+
+![hosic_decision](doc/plots/hosic_decision_layout.png)
 
 ## Model and sequencer
 
@@ -265,10 +303,10 @@ ff_hot, drawn into `doc/plots/model_linearity.png` and
 `make switch-ron` (the switch on-resistance sweep), `make crossed` (the
 shortest bench of every block at the crossed corners), `make input-cm` (a
 conversion with the input common mode 10 mV above VCM), `make unit` (the
-tcltest suites alone), `make layout` (draws the integrator core with Magic
-into `build/gds/hosic_integrator.gds`), `make extracted` (its extracted
-netlist with merged fingers), `make layout-plot` (redraws
-`doc/plots/hosic_integrator_layout.png` with KLayout) and `make plots`
+tcltest suites alone), `make layout` (draws the integrator core and the decision
+block with Magic into `build/gds/`), `make extracted` (the core's extracted
+netlist with merged fingers), `make layout-plot` (redraws both layout
+pictures in `doc/plots/` with KLayout) and `make plots`
 (one +0.7 V conversion at tt on the extracted core, drawn by gnuplot into
 `doc/plots/conversion.png`). The design-time runs
 come from `runs/hosic_design.toml`, which CI does not run. Its rows restate
@@ -301,13 +339,13 @@ cycle 2 applies is 0. Every reset also clears C3, whatever the level of MODE.
 | Folder | Holds |
 |---|---|
 | `xschem/` | leaf schematics and symbols: hosic_amp, hosic_bias, hosic_switch, hosic_ladder, hosic_comparator |
-| `spice/` | hosic_integrator, hosic_logic and hosic_adc |
+| `spice/` | hosic_integrator, hosic_decision, hosic_logic and hosic_adc |
 | `model/` | the real-number model and the testbench that converts with it |
 | `rtl/` | the sequencer hosic_seq |
 | `flow/` | the OpenROAD flow script of hosic_seq, with its configuration and constraints |
 | `benches/` | ngspice testbenches, the command benches (linearity, model, sequencer) and the sequencer's testbenches |
-| `tools/` | code reconstruction, loop-gain, model-parameter, transfer-figure, ENOB/INL and finger-merge scripts (Tcl), and the gnuplot scripts |
-| `layout/` | the Magic script that draws hosic_integrator, and the KLayout script of its picture |
+| `tools/` | code reconstruction, loop-gain, model-parameter, transfer-figure, ENOB/INL, finger-merge and coupling-table scripts (Tcl), and the gnuplot scripts |
+| `layout/` | the Magic scripts that draw hosic_integrator and hosic_decision, and the KLayout script of their pictures |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `runs/` | the configuration of the design-time runs, with the crossed corners |
 | `tests/` | tcltest suites, `cases/` (inputs written here) and `faults/` |
