@@ -32,21 +32,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\*\*\.subckt $*\b' $@
 
-# Draw the integrator core, with Magic's messages in a log
-$(LAYOUT): layout/hosic_integrator.tcl
+# Draw a block, with Magic's messages in a log
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	$(MAGIC) layout/hosic_integrator.tcl < /dev/null > build/gds/hosic_integrator.log 2>&1 || true
-	@grep '^layout:' build/gds/hosic_integrator.log || true
-	@test -f $@ || (tail -20 build/gds/hosic_integrator.log; exit 1)
-
-# Draw the decision block
-$(DECISION): layout/hosic_decision.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	$(MAGIC) layout/hosic_decision.tcl < /dev/null > build/gds/hosic_decision.log 2>&1 || true
-	@grep '^layout:' build/gds/hosic_decision.log || true
-	@test -f $@ || (tail -20 build/gds/hosic_decision.log; exit 1)
+	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1 || true
+	@grep '^layout:' build/gds/$*.log || true
+	@test -f $@ || (tail -20 build/gds/$*.log; exit 1)
 
 # Extract the drawn core, then merge its parallel fingers into the netlist that every configuration simulates
 # Extract with a copy of the core's configuration that lacks its extracted key, because signoff refuses a

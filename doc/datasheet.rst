@@ -142,11 +142,13 @@ Performance
 -----------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit 08578d0 on 2026-12-21 (``signoff run signoff/hosic.toml`` and
-``signoff run signoff/hosic_integrator.toml``). Source says where a figure
-was measured: on the transistor converter with the integrator core
-extracted from its layout (capacitance only) and the other blocks from
-their schematics, on a block's schematic, on the real-number model with
+commit b935f32 on 2026-12-21 (``signoff run`` on ``signoff/hosic.toml``,
+``signoff/hosic_decision.toml`` and ``signoff/hosic_integrator.toml``, all
+three SIGNOFF PASS). Source says where a figure was measured: on the
+transistor converter with the integrator core and the decision block
+extracted from their layouts (capacitance only) and the bias block and
+logic from their schematics, on one extracted block (the core's own
+testbenches load it with the extracted decision block), on the real-number model with
 parameters from block runs of those netlists at the same corner, or on the
 sequencer's RTL and its sky130hd layout. Figures at four corners are listed
 as tt, ss_cold, ss_hot, ff_hot: tt is typical at 1.8 V and 27 °C, ss_cold
@@ -174,17 +176,17 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - 
    * - ENOB, sine 0.45 dB below full scale
      - 10.2 bit min
-     - 10.49, 10.62, 10.47, 10.40 bit
+     - 10.52, 10.60, 10.49, 10.42 bit
      - model
      - model
    * - INL, noise off
      - 1 LSB (goal)
-     - 0.13, 0.16, 0.15, 0.18 LSB
+     - 0.11, 0.12, 0.12, 0.12 LSB
      - model
      - model
    * - DNL, noise off
      - 
-     - 0.25, 0.13, 0.13, 0.25 LSB, one or two steps of the ramp's 1/8 LSB
+     - 0.125 LSB at every corner, one step of the ramp's 1/8 LSB
      - model
      - model
    * - Codes that move with either comparator 100 mV off
@@ -194,34 +196,34 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - model
    * - +0.7 V code against the ideal 1920
      - ±4 LSB
-     - -1 LSB at every corner (1919)
+     - 0 LSB at every corner (1920)
      - convert
-     - extracted core
+     - extracted blocks
    * - Code at 0 V against the line through -0.7 V and +0.7 V, tt
      - ±2 LSB
-     - 0 LSB (codes 129, 1024, 1919)
+     - 0 LSB (codes 128, 1024, 1920)
      - linearity
-     - extracted core
+     - extracted blocks
    * - Model codes against transistor codes, tt
      - 1.5 LSB
-     - 1 LSB (128, 1024, 1920)
+     - 0 LSB (128, 1024, 1920)
      - linearity
      - model
    * - -0.7 V code right after a +0.8 V conversion
      - ±4 LSB
-     - +1 LSB at every corner (129)
+     - 0 LSB at every corner (128)
      - cm_drift
-     - extracted core
+     - extracted blocks
    * - Input noise (estimate)
      - 0.4 LSB (goal)
-     - 0.251, 0.209, 0.262, 0.292 LSB rms
+     - 0.252, 0.210, 0.264, 0.292 LSB rms
      - noise
      - extracted core
    * - Supply power, tt
      - 0.6 mW
-     - 0.456 mW
+     - 0.458 mW
      - linearity
-     - extracted core
+     - extracted blocks
    * - Amplifier DC gain over 0.5 to 1.3 V
      - 72 dB min
      - 91.4, 94.9, 86.7, 89.4 dB
@@ -229,59 +231,59 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - extracted core
    * - Phase margin: differential, common-mode, reset loop
      - 55° min
-     - 83.3°, 82.1°, 59.1° at worst (ff_hot)
+     - 83.1°, 81.6°, 58.7° at worst (ff_hot)
      - stability
      - extracted core
    * - Integrator offset after storage, tt, 30 samples
      - ±1.5 mV 3σ
-     - 0.53 mV 3σ about -0.13 mV
+     - 0.64 mV 3σ about 0.001 mV
      - offset
      - extracted core
    * - Output common-mode error after a full-scale conversion
      - ±60 mV
-     - +2.4, +12.0, +10.0, -6.6 mV
+     - -34.5, -16.1, -19.3, -34.2 mV
      - cm_drift
-     - extracted core
+     - extracted blocks
    * - Settling error at the end of phase 2
      - 0.195 mV
-     - 0.034, 0.037, 0.128, 0.029 mV
+     - 0.050, 0.052, 0.167, 0.048 mV
      - settling
      - extracted core
    * - DAC level error of digits +1 and -1
      - ±0.2 % of Vref
-     - -0.030, -0.040, -0.042, -0.040 %
+     - -0.029, -0.031, -0.036, -0.036 %
      - transfer
      - extracted core
    * - Incremental gain λ, within 0.5 % of the schematic's 0.5000
      - 0.4975 to 0.5025
-     - 0.4884, 0.4897, 0.4897, 0.4867 (not met)
+     - 0.4993, 0.4992, 0.4993, 0.4996
      - transfer
      - extracted core
    * - Cyclic gain, within 0.5 % of the schematic's 1.9996
      - 1.9896 to 2.0096
-     - 1.9647, 1.9638, 1.9638, 1.9591 (not met)
+     - 1.9966, 1.9919, 1.9912, 1.9972
      - transfer
      - extracted core
    * - Summing node open before any DAC enable moves, phase inputs ±1 ns, ss_cold, ss_hot, ff_hot
      - 10 ns min
-     - 23.34, 23.28, 23.53 ns
+     - 23.23, 23.12, 23.46 ns
      - race
      - extracted core
    * - Comparator trip points
      - ±100 to ±300 mV
-     - ±191.3 to ±192.2 mV; 171.4 to 206.2 mV over 30 samples at tt
+     - HI 187.6 to 190.0 mV, LO -195.7 to -197.1 mV; HI 173.4 to 204.0 mV and LO -213.0 to -182.1 mV over 30 samples at tt
      - comparator
-     - schematic
+     - extracted decision block
    * - Comparator decision at 1 mV overdrive, ss_cold
      - 25 ns
-     - 1.81 ns
+     - 7.23 ns
      - comparator
-     - schematic
+     - extracted decision block
    * - +0.35 V code of hosic_seq driving the transistor converter, tt
      - equal to the strobe record, ±4 LSB
      - 1472 from both (0 LSB)
      - cosim
-     - RTL and extracted core
+     - RTL and extracted blocks
    * - Sequencer bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -306,17 +308,17 @@ Plots
 .. figure:: plots/conversion.png
 
    Integrator outputs over one +0.7 V conversion at tt, from the transistor
-   converter with the extracted core (``make plots``, the trace bench of
+   converter with the extracted blocks (``make plots``, the trace bench of
    ``runs/hosic_design.toml``, run on 2026-12-21 on the circuit of commit
-   08578d0). Two reset cycles after the supply ramp, 128 incremental
+   b935f32). Two reset cycles after the supply ramp, 128 incremental
    cycles and five cyclic ones.
 
 .. figure:: plots/model_linearity.png
 
    INL and DNL of the model at tt and at ff_hot, the corner of the lowest
    ENOB, from a slow ramp of eight conversions a code with the noise off
-   (``make model-plots`` on 2026-12-21, commit 08578d0, parameters
-   from the block runs of the extracted core). The steps of 1/8 LSB are the
+   (``make model-plots`` on 2026-12-21, commit b935f32, parameters
+   from the block runs of the extracted blocks). The steps of 1/8 LSB are the
    ramp's resolution.
 
 .. figure:: plots/model_spectrum.png
@@ -343,7 +345,7 @@ Known limits
 * The decision block is extracted as Magic writes it, one device a finger,
   and the bias block and the logic are simulated from their schematics.
 * With the model's noise on, a 100 mV comparator offset moves a few hundred
-  of the 2040 code centres (408, 276, 433 and 552), because a noise draw moves
+  of the 2040 code centres (264, 173, 322 and 364), because a noise draw moves
   a conversion off its centre. With the noise off it moves none.
 * The model carries no common-mode state; the output common mode is judged
   on transistors.
