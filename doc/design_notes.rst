@@ -83,7 +83,8 @@ Nulling resistor that spread the noise
    about gm1 times the excess resistance above its zero. In reset this
    spreads the amplifier's noise to about 100 MHz and puts the resistor's
    own noise on OUT. With 4.7 kOhm the estimate was 0.53 LSB at tt, with
-   2.9 kOhm 0.40 LSB. R1 is 2.2 kOhm, near 1/gm of M9. (With the final
+   2.9 kOhm 0.40 LSB. R1 was 2.2 kOhm, near 1/gm of M9, and is now 2.0 kOhm
+   (Settling at the crossed corner ff_hot_rc_high). (With the final
    amplifier 3.2 kOhm gave 0.283 and 0.322 LSB at tt and ff_hot on the
    schematic, against 0.280 and 0.322, but cost settling; see "Gate short
    as a T".)
@@ -438,6 +439,17 @@ Settling margin of the redrawn core
    (row 0.195 mV). With those couplings moved to VSS in both netlists the
    redrawn core crosses over at 7.67 MHz and the old one at 7.27 MHz, so
    neither the gate plates nor the new switch straps cause the drop.
+
+Settling at the crossed corner ff_hot_rc_high
+   On the redrawn core the settling row read 0.204 mV at ff_hot_rc_high,
+   where high resistors lengthen R1 and move the compensation zero down,
+   so a slow doublet tail remains at the end of phase 2. A shorter R1 (1.0
+   in place of 1.2 um) settled in 0.170 mV but left 54.1 deg of reset
+   margin at ff_hot_lv, and a lighter output load (0.6 in place of 0.9 pF)
+   raised that margin to 58.9 deg but settled worse (0.230 mV). Both
+   together read 0.193 mV and 56.3 deg, and stay (doc/attempts, settling-1
+   to -3). The lighter load still takes the first transfer after reset
+   inside phase 2 at ss_cold (0.047 mV).
 
 Cyclic gain at the slow corners
    The schematic core reads a cyclic gain of 1.9781 at ss_cold and 1.9814

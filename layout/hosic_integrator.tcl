@@ -315,8 +315,8 @@ set amp_devices {
 }
 
 # List its resistor, its capacitors and the channel nets they join, and its channel from the NMOS row up
-set amp_resistor {0.35 1.2 zero stage1 -66.885 -0.74}
-set amp_capacitors {C1 12.1 7 zerop AOUTP  C2 12.1 3 AOUTP VSS:top}
+set amp_resistor {0.35 1.0 zero stage1 -66.885 -0.74}
+set amp_capacitors {C1 12.1 7 zerop AOUTP  C2 12.1 2 AOUTP VSS:top}
 set amp_tracks {VSS OUT VBN VBNC VBPC cascode_a cascode_b mirror_a mirror_b mirror_gate stage1 zero VDD}
 
 # Draw the amplifier half

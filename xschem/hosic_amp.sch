@@ -210,20 +210,20 @@ T {The reset sample on C_H is set by M1 and the compensation, so M1 is large and
 device runs at low gm/Id. M10's 75 uA and C2 keep the first transfer after reset from running away. With 65 uA
 the kick through C1 lifts OUT, M1's current grows, stage1 cuts M9 off, and the transfer misses phase 2 at ss_cold.} -420 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1150 -240 0 0 {name=R1
-L=1.2
+L=1.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1150 -270 0 1 {name=l41 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 1150 -210 0 1 {name=l42 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1130 -240 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {about 2.2 kOhm, near 1/gm of M9} 1090 -195 0 0 0.25 0.25 {}
+T {about 2.0 kOhm, near 1/gm of M9; shorter settles faster at ff_hot_rc_high, longer keeps the reset margin at ff_hot_lv} 1090 -195 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -60 0 0 {name=C1 model=cap_mim_m3_1 W=12.1 L=12.1 MF=7 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 -90 0 1 {name=l44 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1150 -30 0 1 {name=l45 sig_type=std_logic lab=OUT}
 T {2.1 pF in 7 units, bottom plate on OUT} 1090 -15 0 0 0.25 0.25 {}
 T {output load} 1390 -330 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -60 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -60 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1450 -90 0 1 {name=l46 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1450 -30 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {0.9 pF in 3 units, takes the kick through C1} 1390 -15 0 0 0.25 0.25 {}
+T {0.6 pF in 2 units, takes the kick through C1; 0.9 pF slowed settling} 1390 -15 0 0 0.25 0.25 {}

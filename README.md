@@ -21,7 +21,7 @@ The amplifier is built for low noise, because the noise that C_H freezes
 when the gate short opens enters every code of a conversion undivided. A
 48/1 µm lvt input device in weak inversion carries most of the noise, the
 reference, mirror and sink devices are long and weak, VBN is filtered in
-hosic_bias, Cc is 2.1 pF and C_H 0.8 pF. A 0.9 pF output capacitor and a
+hosic_bias, Cc is 2.1 pF and C_H 0.8 pF. A 0.6 pF output capacitor and a
 75 µA sink keep the first transfer after reset from running away, so every
 transfer settles inside phase 2.
 
