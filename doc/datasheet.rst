@@ -142,7 +142,7 @@ Performance
 -----------
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit b935f32 on 2026-12-21 (``signoff run`` on ``signoff/hosic.toml``,
+commit 2c9e05e on 2026-12-21 (``signoff run`` on ``signoff/hosic.toml``,
 ``signoff/hosic_decision.toml`` and ``signoff/hosic_integrator.toml``, all
 three SIGNOFF PASS). Source says where a figure was measured: on the
 transistor converter with the integrator core and the decision block
@@ -176,12 +176,12 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - 
    * - ENOB, sine 0.45 dB below full scale
      - 10.2 bit min
-     - 10.52, 10.60, 10.49, 10.42 bit
+     - 10.51, 10.60, 10.48, 10.40 bit
      - model
      - model
    * - INL, noise off
      - 1 LSB (goal)
-     - 0.11, 0.12, 0.12, 0.12 LSB
+     - 0.12, 0.12, 0.12, 0.11 LSB
      - model
      - model
    * - DNL, noise off
@@ -216,7 +216,7 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - extracted blocks
    * - Input noise (estimate)
      - 0.4 LSB (goal)
-     - 0.252, 0.210, 0.264, 0.292 LSB rms
+     - 0.254, 0.211, 0.265, 0.296 LSB rms
      - noise
      - extracted core
    * - Supply power, tt
@@ -231,27 +231,27 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - extracted core
    * - Phase margin: differential, common-mode, reset loop
      - 55° min
-     - 83.1°, 81.6°, 58.7° at worst (ff_hot)
+     - 83.0°, 81.5°, 58.2° at worst (ff_hot)
      - stability
      - extracted core
    * - Integrator offset after storage, tt, 30 samples
      - ±1.5 mV 3σ
-     - 0.64 mV 3σ about 0.001 mV
+     - 0.57 mV 3σ about 0.04 mV
      - offset
      - extracted core
    * - Output common-mode error after a full-scale conversion
      - ±60 mV
-     - -34.5, -16.1, -19.3, -34.2 mV
+     - -35.5, -16.5, -19.7, -35.2 mV
      - cm_drift
      - extracted blocks
    * - Settling error at the end of phase 2
      - 0.195 mV
-     - 0.050, 0.052, 0.167, 0.048 mV
+     - 0.047, 0.047, 0.159, 0.048 mV
      - settling
      - extracted core
    * - DAC level error of digits +1 and -1
      - ±0.2 % of Vref
-     - -0.029, -0.031, -0.036, -0.036 %
+     - -0.029, -0.031, -0.036, -0.034 %
      - transfer
      - extracted core
    * - Incremental gain λ, within 0.5 % of the schematic's 0.5000
@@ -261,7 +261,7 @@ capacitors, and ff_hot is fast at 1.98 V and 85 °C with low ones.
      - extracted core
    * - Cyclic gain, within 0.5 % of the schematic's 1.9996
      - 1.9896 to 2.0096
-     - 1.9966, 1.9919, 1.9912, 1.9972
+     - 1.9964, 1.9920, 1.9913, 1.9973
      - transfer
      - extracted core
    * - Summing node open before any DAC enable moves, phase inputs ±1 ns, ss_cold, ss_hot, ff_hot
@@ -310,14 +310,14 @@ Plots
    Integrator outputs over one +0.7 V conversion at tt, from the transistor
    converter with the extracted blocks (``make plots``, the trace bench of
    ``runs/hosic_design.toml``, run on 2026-12-21 on the circuit of commit
-   b935f32). Two reset cycles after the supply ramp, 128 incremental
+   2c9e05e). Two reset cycles after the supply ramp, 128 incremental
    cycles and five cyclic ones.
 
 .. figure:: plots/model_linearity.png
 
    INL and DNL of the model at tt and at ff_hot, the corner of the lowest
    ENOB, from a slow ramp of eight conversions a code with the noise off
-   (``make model-plots`` on 2026-12-21, commit b935f32, parameters
+   (``make model-plots`` on 2026-12-21, commit 2c9e05e, parameters
    from the block runs of the extracted blocks). The steps of 1/8 LSB are the
    ramp's resolution.
 
@@ -340,12 +340,15 @@ Known limits
 ------------
 
 * The cyclic gain of the drawn core at ss_cold and ss_hot lies within
-  0.0023 of the lower end of its row (1.9896), and the schematic alone
-  would miss the row there.
+  0.0024 of the lower end of its row (1.9896).
+* At the crossed corners of ``make crossed`` the settling error at
+  ff_hot_rc_high (0.193 mV against 0.195 mV) and the reset-loop margin at
+  ff_hot_lv (56.25 deg against 55) are the least margins, and the nulling
+  resistor trades one against the other.
 * The decision block is extracted as Magic writes it, one device a finger,
   and the bias block and the logic are simulated from their schematics.
 * With the model's noise on, a 100 mV comparator offset moves a few hundred
-  of the 2040 code centres (264, 173, 322 and 364), because a noise draw moves
+  of the 2040 code centres (267, 174, 329 and 359), because a noise draw moves
   a conversion off its centre. With the noise off it moves none.
 * The model carries no common-mode state; the output common mode is judged
   on transistors.

@@ -296,7 +296,7 @@ were closed by redrawing the core.
        its parallel fingers merged, the model bench without a settling run
        of its own, and planted faults aimed at short testbenches. Open: the
        last clean-clone run, of the redrawn core and the drawn decision
-       block, took 36.3 minutes and 248 CPU-minutes.
+       block, took 35.2 minutes and 238 CPU-minutes.
      - ``doc/runs/ci_time.txt``, and the real and user time of CI in the
        README.
    * - 8

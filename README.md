@@ -40,7 +40,7 @@ transfer settles inside phase 2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-b935f32, on 2026-12-21 (`signoff run` on `signoff/hosic.toml`, then on
+2c9e05e, on 2026-12-21 (`signoff run` on `signoff/hosic.toml`, then on
 `signoff/hosic_decision.toml` and `signoff/hosic_integrator.toml`, in the
 same run). All three configurations ended SIGNOFF PASS. Source says where a
 figure was measured: the extracted blocks are the integrator core drawn by
@@ -61,16 +61,16 @@ converter's ports, timing and plots.
 | +0.7 V conversion against its ideal code 1920 | ±4 LSB | 0 LSB at every corner (code 1920) | convert | extracted blocks |
 | Supply power over a conversion, tt | 0.6 mW | 0.458 mW | linearity | extracted blocks |
 | Amplifier DC gain over 0.5 to 1.3 V | 72 dB min | 91.4, 94.9, 86.7, 89.4 dB | amp_gain | extracted core |
-| Phase margin, differential loop | 55° min | 85.8, 86.3, 85.0, 83.1° | stability | extracted core |
-| Phase margin, common-mode loop | 55° min | 85.5, 88.4, 85.4, 81.6° | stability | extracted core |
-| Phase margin, reset loop | 55° min | 66.7, 73.6, 66.2, 58.7° | stability | extracted core |
-| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.64 mV about a mean of 0.001 mV | offset | extracted core |
-| Output common-mode error after a full-scale conversion | ±60 mV | -34.5, -16.1, -19.3, -34.2 mV | cm_drift | extracted blocks |
-| ENOB on a sine 0.45 dB below full scale, noise on | 10.2 bit min | 10.52, 10.60, 10.49, 10.42 bit | model | model |
+| Phase margin, differential loop | 55° min | 85.5, 85.7, 84.6, 83.0° | stability | extracted core |
+| Phase margin, common-mode loop | 55° min | 85.1, 87.6, 84.9, 81.5° | stability | extracted core |
+| Phase margin, reset loop | 55° min | 66.0, 72.8, 65.5, 58.2° | stability | extracted core |
+| Offset after storage, 3σ of 30 mismatch samples, tt | ±1.5 mV | 3σ 0.57 mV about a mean of 0.04 mV | offset | extracted core |
+| Output common-mode error after a full-scale conversion | ±60 mV | -35.5, -16.5, -19.7, -35.2 mV | cm_drift | extracted blocks |
+| ENOB on a sine 0.45 dB below full scale, noise on | 10.2 bit min | 10.51, 10.60, 10.48, 10.40 bit | model | model |
 | Codes that move with either comparator 100 mV off, code centres, noise off | 0 | 0, 0, 0, 0 | model | model |
 | Model codes against transistor codes at -0.7, 0, +0.7 V, tt | 1.5 LSB | 0 LSB (model 128, 1024, 1920) | linearity | model and extracted blocks |
-| INL, stretch | 1 LSB | 0.11, 0.12, 0.12, 0.12 LSB | model | model |
-| Input noise, stretch (.noise estimate) | 0.4 LSB | 0.252, 0.210, 0.264, 0.292 LSB | noise | extracted core |
+| INL, stretch | 1 LSB | 0.12, 0.12, 0.12, 0.11 LSB | model | model |
+| Input noise, stretch (.noise estimate) | 0.4 LSB | 0.254, 0.211, 0.265, 0.296 LSB | noise | extracted core |
 | Failed checks of the sequencer bench | 0 | 0 | sequencer | RTL and model |
 | Sequencer outputs unknown after reset, Icarus | 0 | 0 | sequencer | RTL |
 | Routing violations of hosic_seq in the stock flow | 0 | 0 | flow | sky130hd |
@@ -78,42 +78,44 @@ converter's ports, timing and plots.
 | hosic_seq's code against the strobe record, +0.35 V driven through d_cosim, tt (own row) | 0 LSB | 0 LSB (both 1472) | cosim | RTL and extracted blocks |
 | That code against its ideal code 1472 (own row) | ±4 LSB | 0 LSB | cosim | RTL and extracted blocks |
 | Summing node open to the first DAC enable move, each phase input 1 ns early or late, ss_cold, ss_hot, ff_hot (own row) | 10 ns min | 23.23, 23.12, 23.46 ns | race | extracted core |
-| Settling error at the end of phase 2 (own row) | 0.195 mV | 0.050, 0.052, 0.167, 0.048 mV | settling | extracted core |
-| DAC level error of digits +1 and -1, the larger (own row) | ±0.2 % of Vref | -0.029, -0.031, -0.036, -0.036 % | transfer | extracted core |
+| Settling error at the end of phase 2 (own row) | 0.195 mV | 0.047, 0.047, 0.159, 0.048 mV | settling | extracted core |
+| DAC level error of digits +1 and -1, the larger (own row) | ±0.2 % of Vref | -0.029, -0.031, -0.036, -0.034 % | transfer | extracted core |
 | Incremental transfer gain λ, within 0.5 % of 0.5000 (own row) | 0.4975 to 0.5025 | 0.4993, 0.4992, 0.4993, 0.4996 | transfer | extracted core |
-| Cyclic transfer gain, within 0.5 % of 1.9996 (own row) | 1.9896 to 2.0096 | 1.9966, 1.9919, 1.9912, 1.9972 | transfer | extracted core |
+| Cyclic transfer gain, within 0.5 % of 1.9996 (own row) | 1.9896 to 2.0096 | 1.9964, 1.9920, 1.9913, 1.9973 | transfer | extracted core |
 | HI comparator threshold (own row) | 100 to 300 mV | 187.6, 190.0, 187.9, 187.9 mV | comparator | extracted decision block |
 | LO comparator threshold (own row) | -300 to -100 mV | -195.7, -197.1, -196.3, -196.3 mV | comparator | extracted decision block |
 | Thresholds over 30 mismatch samples, tt (own rows) | as above | HI 173.4 to 204.0 mV, LO -213.0 to -182.1 mV | comparator | extracted decision block |
 | Decision at 1 mV overdrive, ss_cold (own row) | 25 ns | 7.23 ns | comparator | extracted decision block |
 | -0.7 V conversion right after a +0.8 V one (own row) | ±4 LSB | 0 LSB at every corner (code 128) | cm_drift | extracted blocks |
-| Reset-loop margin of the core alone, tt, ss_cold, ff_hot (hosic_integrator.toml) | 55° min | 67.0, 73.8, 59.0° | core_loops | extracted core |
+| Reset-loop margin of the core alone, tt, ss_cold, ff_hot (hosic_integrator.toml) | 55° min | 66.3, 73.0, 58.5° | core_loops | extracted core |
 | HI trip point of the decision block alone, tt, ss_cold, ff_hot (hosic_decision.toml) | 100 to 300 mV | 187.7, 190.1, 188.0 mV | decision_trip | extracted decision block |
 
 The noise figure is an estimate from .noise of three static phases, since
 ngspice has no periodic noise analysis. It meets the noise budget of
 0.35 LSB that the ENOB row needs at every locked corner, and at every
-crossed corner of `make crossed` (0.216 to 0.291 LSB,
+crossed corner of `make crossed` (0.217 to 0.294 LSB,
 `doc/runs/crossed_corners.txt`). The model draws the same noise in the
 time domain, so its ENOB carries the estimate.
 
 The λ and cyclic-gain rows are met on the redrawn core, whose halves are
 mirror images, so its couplings follow the capacitor ratios. At ss_cold and
-ss_hot the cyclic gain lies within 0.0023 of the lower end of its row, and
-the schematic core alone reads 1.978 and 1.981 there
+ss_hot the cyclic gain lies within 0.0024 of the lower end of its row, where
+the schematic core alone, with the earlier compensation, read below it
 (`doc/runs/hosic_integrator_layout.txt`). The +0.7 V conversion reads the
 ideal code 1920 at the four locked corners, and 1919 or 1920 at the seven
 crossed corners of `make crossed`. The output common-mode error moved from
--6.6 to +12.0 mV on the routed core to -34.5 to -16.1 mV on the redrawn
-one; what in the redrawn core sets it was not traced.
+-6.6 to +12.0 mV on the routed core to -35.5 to -16.5 mV on the redrawn
+one; what in the redrawn core sets it was not traced. The amplifier's
+nulling resistor is 1.0 µm (2.0 kΩ) and its output load 0.6 pF, so the
+redrawn core settles within the row at every crossed corner with 56 deg of
+reset margin left at ff_hot_lv (`doc/attempts`, settling-1 to -3).
 
 The offset-tolerance row is judged with the model's noise off. With the
 noise on and the same draws in every run, a 100 mV comparator offset moves
-264, 173, 322 and 364 of about 2040 code centres, because a draw moves a
+267, 174, 329 and 359 of about 2040 code centres, because a draw moves a
 conversion off its centre and the offset then moves a transition across
-it. `signoff/pending` lists that case, and the settling miss of the crossed
-corner ff_hot_rc_high (0.204 mV against 0.195 mV). Everything not met is
-listed in `signoff/pending`, which CI prints at the end of every run.
+it. `signoff/pending` lists that case. Everything not met is listed in
+`signoff/pending`, which CI prints at the end of every run.
 
 The full-scale conversion in `cm_drift` reads 2047 at every corner.
 
@@ -121,24 +123,26 @@ The full-scale conversion in `cm_drift` reads 2047 at every corner.
 
 The integrator outputs of one +0.7 V conversion at tt on the extracted
 blocks, from `make plots` (the trace bench of `runs/hosic_design.toml`,
-run on 2026-12-21 on the circuit of commit b935f32). The first two cycles
+run on 2026-12-21 on the circuit of commit 2c9e05e). The first two cycles
 are reset after the supply ramp, the 128 incremental cycles follow, and the
 last five are cyclic.
 
-That CI run took 36.3 minutes of wall time and 248 minutes (14,876 s) of
-user CPU time on 8 cores, with no other simulation beside it: 30.6 minutes
-of rows, 3.6 minutes of planted faults and about 2 minutes for the
+That CI run took 35.2 minutes of wall time and 238 minutes (14,302 s) of
+user CPU time on 8 cores, with no other simulation beside it: 28.8 minutes
+of rows, 4.1 minutes of planted faults and about 2.3 minutes for the
 packages, the unit tests, the build and the two block configurations. It
 meets neither the 30 minutes nor the 200 CPU-minutes that CI aims at, and
-on a 2-core machine the CPU time alone needs about 124 minutes against the
-120 minutes that CI has. The two conversions of `cm_drift` set the wall
-time: signoff starts them after the 30 offset samples, at 9.1 minutes, and
-they end at 30.6. The drawn decision block made every converter deck
-slower (a ten-cycle pilot needs 4 % more Newton iterations and 3 % more
-time points), and the C3 fault, now aimed at the transfer bench, cut the
-faults from 7.2 to 3.6 minutes. `doc/runs/ci_time.txt` records each lever
-that was measured, those that were left out and why. The design-time runs
-of `runs/hosic_design.toml` stay out of CI.
+on a 2-core machine the CPU time alone needs about 119 minutes of the 120
+minutes that CI has. The two conversions of `cm_drift` set the wall time:
+signoff starts them after the 30 offset samples, at 9.5 minutes, and they
+end at 28.8. The drawn decision block made every converter deck slower (a
+ten-cycle pilot needs 4 % more Newton iterations and 3 % more time
+points), and the C3 fault, now aimed at the transfer bench, cut the faults
+from 7.2 to about 4 minutes. The run of the commit before the amplifier
+change (b935f32) took 36.3 minutes and 248 CPU-minutes.
+`doc/runs/ci_time.txt` records each lever that was measured, those that
+were left out and why. The design-time runs of `runs/hosic_design.toml`
+stay out of CI.
 
 ### Planted faults
 
@@ -157,7 +161,7 @@ copy of the project, and each must turn a passing row into a failing one.
 
 In the clean-clone run above, C3 left in during cyclic mode read a cyclic
 gain of 1.499 to 1.500 at the four corners, the swapped LO latch a DAC
-level 199.9 % of Vref off, and the exchanged ladder taps and the swapped
+level 199.8 to 199.9 % of Vref off, and the exchanged ladder taps and the swapped
 LO taps trip points of ±0.05 mV.
 
 ## Layout
